@@ -1,0 +1,70 @@
+.subckt sentry_bgr_amp vdda vss pd vbp vbn vinm vinp vbg bgok
+
+* tail, four unit legs
+xtail1 tail vbp vdda vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xtail2 tail vbp vdda vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xtail3 tail vbp vdda vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xtail4 tail vbp vdda vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+
+* input pair, 8 x 12u/5u a side for 0.3 mV sigma
+xm1_0 d1 vinp tail vdda sg13_hv_pmos w=12u l=5u as=4.8p ad=4.8p ps=24.8u pd=24.8u
+xm1_1 d1 vinp tail vdda sg13_hv_pmos w=12u l=5u as=4.8p ad=4.8p ps=24.8u pd=24.8u
+xm1_2 d1 vinp tail vdda sg13_hv_pmos w=12u l=5u as=4.8p ad=4.8p ps=24.8u pd=24.8u
+xm1_3 d1 vinp tail vdda sg13_hv_pmos w=12u l=5u as=4.8p ad=4.8p ps=24.8u pd=24.8u
+xm1_4 d1 vinp tail vdda sg13_hv_pmos w=12u l=5u as=4.8p ad=4.8p ps=24.8u pd=24.8u
+xm1_5 d1 vinp tail vdda sg13_hv_pmos w=12u l=5u as=4.8p ad=4.8p ps=24.8u pd=24.8u
+xm1_6 d1 vinp tail vdda sg13_hv_pmos w=12u l=5u as=4.8p ad=4.8p ps=24.8u pd=24.8u
+xm1_7 d1 vinp tail vdda sg13_hv_pmos w=12u l=5u as=4.8p ad=4.8p ps=24.8u pd=24.8u
+xm2_0 d2 vinm tail vdda sg13_hv_pmos w=12u l=5u as=4.8p ad=4.8p ps=24.8u pd=24.8u
+xm2_1 d2 vinm tail vdda sg13_hv_pmos w=12u l=5u as=4.8p ad=4.8p ps=24.8u pd=24.8u
+xm2_2 d2 vinm tail vdda sg13_hv_pmos w=12u l=5u as=4.8p ad=4.8p ps=24.8u pd=24.8u
+xm2_3 d2 vinm tail vdda sg13_hv_pmos w=12u l=5u as=4.8p ad=4.8p ps=24.8u pd=24.8u
+xm2_4 d2 vinm tail vdda sg13_hv_pmos w=12u l=5u as=4.8p ad=4.8p ps=24.8u pd=24.8u
+xm2_5 d2 vinm tail vdda sg13_hv_pmos w=12u l=5u as=4.8p ad=4.8p ps=24.8u pd=24.8u
+xm2_6 d2 vinm tail vdda sg13_hv_pmos w=12u l=5u as=4.8p ad=4.8p ps=24.8u pd=24.8u
+xm2_7 d2 vinm tail vdda sg13_hv_pmos w=12u l=5u as=4.8p ad=4.8p ps=24.8u pd=24.8u
+
+* long-channel mirrors, strong inversion keeps their offset share small
+xm3 d1 d1 vss vss sg13_hv_nmos w=2u l=60u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xm8 d7 d1 vss vss sg13_hv_nmos w=2u l=60u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xm4 d2 d2 vss vss sg13_hv_nmos w=2u l=60u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xm6 n1 d2 vss vss sg13_hv_nmos w=2u l=60u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xm7 d7 d7 vdda vdda sg13_hv_pmos w=6u l=30u as=2.4p ad=2.4p ps=12.8u pd=12.8u
+xm5 n1 d7 vdda vdda sg13_hv_pmos w=6u l=30u as=2.4p ad=2.4p ps=12.8u pd=12.8u
+
+* output stage and miller capacitor
+xmo vbg n1 vdda vdda sg13_hv_pmos w=20u l=1u as=8.0p ad=8.0p ps=40.8u pd=40.8u
+xcc vbg n1 cap_cmim w=36e-6 l=36e-6
+
+* core-current sense, 1/20 copy of the output device
+* the copy is fed through a bias leg, so sns has no pull-up without bias current
+xsb1 sb vbp vdda vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xsb2 sb vbp vdda vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xms sns n1 sb vdda sg13_hv_pmos w=1u l=1u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+* half-unit sink sets the release at about 2.5 uA of output current
+xsk1 sns vbn sk vss sg13_hv_nmos w=1u l=4u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xsk2 sk vbn vss vss sg13_hv_nmos w=1u l=4u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+
+* start-up
+xinv1p st sns vdda vdda sg13_hv_pmos w=1u l=1u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xinv1n st sns vss vss sg13_hv_nmos w=1u l=1u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xinv2p bgok st vdda vdda sg13_hv_pmos w=1u l=0.5u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xinv2n bgok st vss vss sg13_hv_nmos w=1u l=0.5u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+* injection pulls n1 down with four unit legs, twice what the output branch can source
+xsti n1 st si vss sg13_hv_nmos w=2u l=1u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xsi1 si vbn vss vss sg13_hv_nmos w=1u l=4u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xsi2 si vbn vss vss sg13_hv_nmos w=1u l=4u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xsi3 si vbn vss vss sg13_hv_nmos w=1u l=4u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xsi4 si vbn vss vss sg13_hv_nmos w=1u l=4u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+
+* bias present
+xbpu bpok vbp vdda vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xbpd bpok pd vss vss sg13_hv_nmos w=1u l=0.5u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xbpc bpok vss cap_cmim w=7e-6 l=7e-6
+
+* power-down
+* the output device is held off until the bias has charged bpok, also in power-down
+xpdo n1 bpok vdda vdda sg13_hv_pmos w=1u l=0.5u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xpdg vbg pd vss vss sg13_hv_nmos w=2u l=0.5u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xpds sns pd vss vss sg13_hv_nmos w=1u l=0.5u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+.ends sentry_bgr_amp

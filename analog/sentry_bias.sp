@@ -1,0 +1,34 @@
+.subckt sentry_bias vdda vss pd pdb vbp vbn
+
+* pd inverter
+xinvp pdb pd vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xinvn pdb pd vss vss sg13_hv_nmos w=1u l=0.5u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+
+* beta multiplier, unit devices so that consumers copy vbp and vbn 1:1
+xmp1 vbn vbp vdda vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xmp2 vbp vbp vdda vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xmn1 vbn vbn vss vss sg13_hv_nmos w=1u l=4u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xmn2a vbp vbn rs vss sg13_hv_nmos w=1u l=4u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xmn2b vbp vbn rs vss sg13_hv_nmos w=1u l=4u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xmn2c vbp vbn rs vss sg13_hv_nmos w=1u l=4u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xmn2d vbp vbn rs vss sg13_hv_nmos w=1u l=4u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xrs rs vss vss rppd w=0.5e-6 l=640e-6
+
+* start-up
+* the pull-up is long and its gate sits on vbn, so it draws about 0.1 uA once the bias runs
+xsu1 su1 pd vdda vdda sg13_hv_pmos w=0.45u l=1u as=0.18p ad=0.18p ps=1.7u pd=1.7u
+xsu2 st vbn su1 vdda sg13_hv_pmos w=0.45u l=200u as=0.18p ad=0.18p ps=1.7u pd=1.7u
+xsd1 st vbn vss vss sg13_hv_nmos w=1u l=4u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xsd2 st vbn vss vss sg13_hv_nmos w=1u l=4u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xsd3 st vbn vss vss sg13_hv_nmos w=1u l=4u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xsd4 st vbn vss vss sg13_hv_nmos w=1u l=4u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xsn vbp st vbn vss sg13_hv_nmos w=1u l=1u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+
+* power-down clamps
+xpdp vbp pdb vdda vdda sg13_hv_pmos w=1u l=0.5u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xpdn vbn pd vss vss sg13_hv_nmos w=1u l=0.5u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xpds st pd vss vss sg13_hv_nmos w=1u l=0.5u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+
+Cwire_vbp vbp vdda 0.3p
+Cwire_vbn vbn vss 0.3p
+.ends sentry_bias

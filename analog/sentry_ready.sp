@@ -1,0 +1,55 @@
+.subckt sentry_ready vdda vss vaon pd vbp vbn vrdy bgok ready
+
+* threshold inverters, each starved by two bias legs in series (i_u / 2)
+* the 0.5/20 and 0.5/14 inputs run at about 0.3 V overdrive, where the mobility term of
+* vgs rises with temperature about as fast as vth falls.
+xleg_rdy_top leg_rdy vbp vdda vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xleg_rdy thr_rdy vbp leg_rdy vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xin_rdy thr_rdy vrdy vss vss sg13_hv_nmos w=0.5u l=20u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+
+xleg_vdda_top leg_vdda vbp vdda vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xleg_vdda thr_vdda vbp leg_vdda vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xin_vdda thr_vdda vdda_tap vss vss sg13_hv_nmos w=0.5u l=20u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+
+xleg_aon_top leg_aon vbp vdda vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xleg_aon thr_aon vbp leg_aon vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xin_aon thr_aon vaon vss vss sg13_hv_nmos w=0.5u l=14u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+
+* vdda tap with hysteresis, 10 Mohm of rhigh
+* tap ratio 0.413 rising and 0.433 falling. the hysteresis segment is shorted while
+* thr_vdda is high (vdda low).
+.param width=0.5u ltotal=3700u krise=0.413 kfall=0.433
+.param lhyst={(kfall-krise)*ltotal/(1-krise)} lbottom={kfall*ltotal-lhyst} ltop={ltotal-lbottom-lhyst}
+xstring_switch string_top pd vdda vdda sg13_hv_pmos w=1u l=0.4u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xtop string_top vdda_tap vss rhigh w={width} l={ltop}
+xbottom vdda_tap hyst vss rhigh w={width} l={lbottom}
+xhyst hyst vss vss rhigh w={width} l={lhyst}
+xhyst_switch hyst thr_vdda vss vss sg13_hv_nmos w=0.5u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+
+* and of the three thresholds and the bias
+* two bias legs (2 i_u) are steered through three series switches into an rhigh
+* pull-down, so good reads low whenever a threshold fails or the bias current is missing.
+* 2 i_u into 8 Mohm lifts good to within 0.15 V of vdda at every corner, which keeps the
+* next inverter out of crowbar current.
+xleg_steer steer1 vbp vdda vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xleg_steer_second steer1 vbp vdda vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xswitch_rdy steer2 thr_rdy steer1 vdda sg13_hv_pmos w=1u l=1u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xswitch_vdda steer3 thr_vdda steer2 vdda sg13_hv_pmos w=1u l=1u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xswitch_aon good thr_aon steer3 vdda sg13_hv_pmos w=1u l=1u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xpull good vss vss rhigh w={width} l=3000u
+
+* output logic, low-threshold inverter on good
+xpgood good_b good vdda vdda sg13_hv_pmos w=0.5u l=2u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xngood good_b good vss vss sg13_hv_nmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xpbgok bgok_b bgok vdda vdda sg13_hv_pmos w=1u l=0.4u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xnbgok bgok_b bgok vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+
+* ready = nor(good_b, bgok_b, pd)
+xpnor1 nor1 good_b vdda vdda sg13_hv_pmos w=2u l=0.4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xpnor2 nor2 bgok_b nor1 vdda sg13_hv_pmos w=2u l=0.4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xpnor3 ready pd nor2 vdda sg13_hv_pmos w=2u l=0.4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xnnor1 ready good_b vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xnnor2 ready bgok_b vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xnnor3 ready pd vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+
+.ends sentry_ready

@@ -1,0 +1,63 @@
+onerail-sentry always-on supply last bench
+.include $ROOT/benches/monitor_includes.sp
+.include $ROOT/rtl/sentry_timer.spice
+.include sg13g2_stdcell.spice
+
+* VDDA and the rail settle first; VDD_AON rises at 45 us, drops at 70 us and returns at 75 us
+Vdda vdda_src 0 pwl(0 0 10u {vdd})
+Rdda vdda_src vdda 1
+Vaon aon_src 0 pwl(0 0 45u 0 50u {vdd_aon} 70u {vdd_aon} 71u 0 75u 0 76u {vdd_aon})
+Raon aon_src vaon 1
+Vaon_level aon_level 0 {vdd_aon}
+Vrail rail_src 0 1.2
+Rrail rail_src vrail 1
+Vrange range_src 0 0
+Rrange range_src range_l 1k
+Vpd pd_src 0 0
+Rpd pd_src pd 1k
+
+* the clock runs in the always-on domain, so it follows VDD_AON
+Bclk clk_src 0 v = v(aon_src) * 0.5 * (1 + tanh(20 * sin(2 * pi * 10e6 * time)))
+Rclk clk_src clk 50
+Cclk clk 0 20f
+Vhold hold_src 0 0
+Rhold hold_src long_hold 1k
+
+xdut vdda vaon 0 vrail range_l pd clk long_hold rst_n sentry_monitor
+xrst_load rst_buf rst_n vaon 0 sg13g2_buf_1
+Cwire_rst rst_n 0 20f
+
+.save v(aon_level) v(rst_n) v(xdut.unready)
+
+.control
+tran 10n 95u
+let vdd_aon = 0
+meas tran vdd_aon find v(aon_level) at=1u
+let half = vdd_aon / 2
+let n = 64
+
+* first rise of the always-on domain
+let t_unready_1 = -1
+let t_release_1 = -1
+let high_1 = 9
+meas tran t_unready_1 when v(xdut.unready)=$&half fall=1 td=45u
+meas tran t_release_1 when v(rst_n)=$&half rise=1 td=45u
+meas tran high_1 max v(rst_n) from=45u to=$&t_unready_1
+let cycles_1 = (t_release_1 - t_unready_1) / 100n
+let ok_1 = (t_release_1 gt t_unready_1) * (cycles_1 gt n + 0.5) * (cycles_1 lt n + 3.5) * (high_1 lt 0.2 * vdd_aon)
+
+* drop to 0 V and return
+let t_unready_2 = -1
+let t_release_2 = -1
+let high_2 = 9
+meas tran t_unready_2 when v(xdut.unready)=$&half fall=1 td=75u
+meas tran t_release_2 when v(rst_n)=$&half rise=1 td=75u
+meas tran high_2 max v(rst_n) from=75u to=$&t_unready_2
+let cycles_2 = (t_release_2 - t_unready_2) / 100n
+let ok_2 = (t_release_2 gt t_unready_2) * (cycles_2 gt n + 0.5) * (cycles_2 lt n + 3.5) * (high_2 lt 0.2 * vdd_aon)
+
+let pass = ok_1 * ok_2
+print cycles_1 high_1 cycles_2 high_2
+print pass
+.endc
+.end

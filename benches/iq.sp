@@ -1,0 +1,50 @@
+onerail-sentry supply current bench
+.include $ROOT/benches/monitor_includes.sp
+.include $ROOT/benches/timer_cosim.sp
+.include sg13g2_stdcell.spice
+
+Vdda vdda_src 0 pwl(0 0 10u {vdd})
+Rdda vdda_src vdda 1
+Vaon aon_src 0 {vdd_aon}
+Raon aon_src vaon 1
+Vrail rail_src 0 1.2
+Rrail rail_src vrail 1
+Vrange range_src 0 0
+Rrange range_src range_l 1k
+
+* power-down from 60 us
+Vpd pd_src 0 pwl(0 0 60u 0 60.05u {vdd})
+Rpd pd_src pd 1k
+
+Vclk clk_src 0 pulse(0 {vdd_aon} 50n 1n 1n 49n 100n)
+Rclk clk_src clk 50
+Vhold hold_src 0 0
+Rhold hold_src long_hold 1k
+
+xdut vdda vaon 0 vrail range_l pd clk long_hold rst_n sentry_monitor
+xrst_load rst_buf rst_n vaon 0 sg13g2_buf_1
+Cwire_rst rst_n 0 20f
+
+.save v(aon_src) v(rst_n) i(vdda)
+
+.control
+tran 10n 80u
+let vdd_aon = 0
+meas tran vdd_aon find v(aon_src) at=1u
+let half = vdd_aon / 2
+
+* running current after release, power-down current after 15 us
+let released = 0
+meas tran released find v(rst_n) at=55u
+let idda = 1
+let ipd = 1
+meas tran idda avg i(vdda) from=55u to=59u
+meas tran ipd avg i(vdda) from=75u to=80u
+let idda_ua = -1e6 * idda
+let ipd_na = -1e9 * ipd
+if released lt half
+  let idda_ua = 999
+end
+print idda_ua ipd_na
+.endc
+.end

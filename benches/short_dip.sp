@@ -1,0 +1,78 @@
+onerail-sentry short rail dip bench
+.include $ROOT/benches/monitor_includes.sp
+.include $ROOT/rtl/sentry_timer.spice
+.include sg13g2_stdcell.spice
+
+Vdda vdda_src 0 pwl(0 0 10u {vdd})
+Rdda vdda_src vdda 1
+Vaon aon_src 0 {vdd_aon}
+Raon aon_src vaon 1
+
+* range H dips to 0.95 V of 0.1, 0.2, 0.3, 0.5 and 1 us, 10 us apart from 55 us
+Vrail rail_src 0 pwl(0 1.2
++ 55u 1.2 55.02u 0.95 55.1u 0.95 55.12u 1.2
++ 65u 1.2 65.02u 0.95 65.2u 0.95 65.22u 1.2
++ 75u 1.2 75.02u 0.95 75.3u 0.95 75.32u 1.2
++ 85u 1.2 85.02u 0.95 85.5u 0.95 85.52u 1.2
++ 95u 1.2 95.02u 0.95 96u 0.95 96.02u 1.2)
+Rrail rail_src vrail 1
+Vrange range_src 0 0
+Rrange range_src range_l 1k
+Vpd pd_src 0 0
+Rpd pd_src pd 1k
+
+Vclk clk_src 0 pulse(0 {vdd_aon} 50n 1n 1n 49n 100n)
+Rclk clk_src clk 50
+Vhold hold_src 0 0
+Rhold hold_src long_hold 1k
+
+xdut vdda vaon 0 vrail range_l pd clk long_hold rst_n sentry_monitor
+xrst_load rst_buf rst_n vaon 0 sg13g2_buf_1
+Cwire_rst rst_n 0 20f
+
+.save v(aon_src) v(rst_n)
+
+.control
+tran 10n 105u
+let vdd_aon = 0
+meas tran vdd_aon find v(aon_src) at=1u
+let half = vdd_aon / 2
+let n = 64
+
+* released before the first dip
+let high_0 = 0
+meas tran high_0 find v(rst_n) at=54.9u
+let pass = high_0 gt half
+
+* each dip either leaves reset released or gives a whole count
+let starts = vector(5)
+let starts[0] = 55u
+let starts[1] = 65u
+let starts[2] = 75u
+let starts[3] = 85u
+let starts[4] = 95u
+let asserted = vector(5)
+let low_cycles = vector(5)
+let k = 0
+while k lt 5
+  let t_from = starts[k]
+  let t_to = starts[k] + 10u
+  let low_min = -1
+  let t_fall = -1
+  let t_rise = -1
+  meas tran low_min min v(rst_n) from=$&t_from to=$&t_to
+  if low_min lt half
+    let asserted[k] = 1
+    meas tran t_fall when v(rst_n)=$&half fall=1 td=$&t_from
+    meas tran t_rise when v(rst_n)=$&half rise=1 td=$&t_from
+    let low_cycles[k] = (t_rise - t_fall) / 100n
+    if (t_fall lt 0) | (t_rise lt t_fall) | (low_cycles[k] lt n + 0.5)
+      let pass = 0
+    end
+  end
+  let k = k + 1
+end
+print asserted low_cycles
+print pass
+.endc
+.end

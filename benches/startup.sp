@@ -1,0 +1,79 @@
+onerail-sentry power-up bench
+.include $ROOT/benches/monitor_includes.sp
+.include $ROOT/benches/timer_cosim.sp
+.include sg13g2_stdcell.spice
+
+* VDDA 0 to {vdd} in 10 us with the rail already at 1.2 V
+Vdda vdda_src 0 pwl(0 0 10u {vdd})
+Rdda vdda_src vdda 1
+Vaon aon_src 0 {vdd_aon}
+Raon aon_src vaon 1
+Vrail rail_src 0 1.2
+Rrail rail_src vrail 1
+Vrange range_src 0 0
+Rrange range_src range_l 1k
+Vpd pd_src 0 0
+Rpd pd_src pd 1k
+
+Vclk clk_src 0 pulse(0 {vdd_aon} 50n 1n 1n 49n 100n)
+Rclk clk_src clk 50
+Vhold hold_src 0 0
+Rhold hold_src long_hold 1k
+
+xdut vdda vaon 0 vrail range_l pd clk long_hold rst_n sentry_monitor
+xrst_load rst_buf rst_n vaon 0 sg13g2_buf_1
+Cwire_rst rst_n 0 20f
+
+* bias probe: one unit NMOS mirror leg on vbn, a single gate of load
+Vprobe vdda probe_top 0
+xprobe probe_top xdut.vbn 0 0 sg13_hv_nmos w=1u l=4u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+
+.save v(aon_src) v(rst_n) v(xdut.vref) i(vprobe)
+
+.control
+tran 10n 60u
+let vdd_aon = 0
+meas tran vdd_aon find v(aon_src) at=1u
+let half = vdd_aon / 2
+
+* settled values over the last 4 us
+let vref_final = -1
+let ibias_final = -1
+meas tran vref_final avg v(xdut.vref) from=56u to=60u
+meas tran ibias_final avg i(vprobe) from=56u to=60u
+let vref_low = 0.99 * vref_final
+let vref_high = 1.01 * vref_final
+let ibias_low = 0.9 * ibias_final
+let ibias_high = 1.1 * ibias_final
+
+* last exit from each band; a band never crossed leaves 0
+let t_low = 0
+let t_high = 0
+let t_blow = 0
+let t_bhigh = 0
+meas tran t_low when v(xdut.vref)=$&vref_low cross=last
+meas tran t_high when v(xdut.vref)=$&vref_high cross=last
+meas tran t_blow when i(vprobe)=$&ibias_low cross=last
+meas tran t_bhigh when i(vprobe)=$&ibias_high cross=last
+
+let t_release = 1
+meas tran t_release when v(rst_n)=$&half rise=1
+let ref_settle_us = 1e6 * ((t_low gt t_high) * t_low + (t_high ge t_low) * t_high)
+let bias_up_us = 1e6 * ((t_blow gt t_bhigh) * t_blow + (t_bhigh ge t_blow) * t_bhigh)
+let release_us = 1e6 * t_release
+let release_margin_us = release_us - ref_settle_us
+
+* a reference that never settled reads as 99 us
+if (vref_final lt 0.3) | (t_low eq 0)
+  let ref_settle_us = 99
+end
+if (ibias_final le 0) | (t_blow eq 0)
+  let bias_up_us = 99
+end
+if t_release eq 1
+  let release_us = 99
+  let release_margin_us = -99
+end
+print ref_settle_us release_us release_margin_us bias_up_us
+.endc
+.end
