@@ -36,31 +36,51 @@ xm5 n1 d7 vdda vdda sg13_hv_pmos w=6u l=30u as=2.4p ad=2.4p ps=12.8u pd=12.8u
 xmo vbg n1 vdda vdda sg13_hv_pmos w=20u l=1u as=8.0p ad=8.0p ps=40.8u pd=40.8u
 xcc vbg n1 cap_cmim w=36e-6 l=36e-6
 
-* core-current sense, 1/20 copy of the output device
+* core-current sense, 1/10 copy of the output device
 * the copy is fed through a bias leg, so sns has no pull-up without bias current
 xsb1 sb vbp vdda vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 xsb2 sb vbp vdda vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
-xms sns n1 sb vdda sg13_hv_pmos w=1u l=1u as=0.4p ad=0.4p ps=2.8u pd=2.8u
-* half-unit sink sets the release at about 2.5 uA of output current
+xms sns n1 sb vdda sg13_hv_pmos w=2u l=1u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+* half-unit sink, release at 1.25 uA by ratio (2 to 3 uA measured)
 xsk1 sns vbn sk vss sg13_hv_nmos w=1u l=4u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 xsk2 sk vbn vss vss sg13_hv_nmos w=1u l=4u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 
-* start-up
+* release flags
 xinv1p st sns vdda vdda sg13_hv_pmos w=1u l=1u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 xinv1n st sns vss vss sg13_hv_nmos w=1u l=1u as=0.4p ad=0.4p ps=2.8u pd=2.8u
-xinv2p bgok st vdda vdda sg13_hv_pmos w=1u l=0.5u as=0.4p ad=0.4p ps=2.8u pd=2.8u
-xinv2n bgok st vss vss sg13_hv_nmos w=1u l=0.5u as=0.4p ad=0.4p ps=2.8u pd=2.8u
-* injection pulls n1 down with four unit legs, twice what the output branch can source
+xinv2p run st vdda vdda sg13_hv_pmos w=1u l=0.5u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xinv2n run st vss vss sg13_hv_nmos w=1u l=0.5u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+
+* start-up
+* the pull-down current flows through a half-size replica of the output device, so the
+* output sources about twice that current and n1 stays near its working level
+* six unit legs give about 60 % of the final output current at every corner
+xrep rp n1 vdda vdda sg13_hv_pmos w=10u l=1u as=4.0p ad=4.0p ps=20.8u pd=20.8u
+xrsw n1 run rp vdda sg13_hv_pmos w=2u l=0.5u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 xsti n1 st si vss sg13_hv_nmos w=2u l=1u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 xsi1 si vbn vss vss sg13_hv_nmos w=1u l=4u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 xsi2 si vbn vss vss sg13_hv_nmos w=1u l=4u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 xsi3 si vbn vss vss sg13_hv_nmos w=1u l=4u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 xsi4 si vbn vss vss sg13_hv_nmos w=1u l=4u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xsi5 si vbn vss vss sg13_hv_nmos w=1u l=4u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xsi6 si vbn vss vss sg13_hv_nmos w=1u l=4u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+
+* bgok delay
+* bgok follows the release by 5 to 8 us, the time vbg takes from the release level to 1 %
+xdlu dly vbp vdda vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xdld dly st vss vss sg13_hv_nmos w=1u l=0.5u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xdlc dly vss cap_cmim w=28e-6 l=28e-6
+xinv3p dlyb dly vdda vdda sg13_hv_pmos w=1u l=1u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xinv3n dlyb dly vss vss sg13_hv_nmos w=1u l=1u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xinv4p bgok dlyb vdda vdda sg13_hv_pmos w=1u l=0.5u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xinv4n bgok dlyb vss vss sg13_hv_nmos w=1u l=0.5u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 
 * bias present
+* bpok charges slowly on purpose and keeps the output off for 2 to 5 us after the bias
+* starts, so the pmos mirror has left cut-off and a fast vdda ramp has ended
 xbpu bpok vbp vdda vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 xbpd bpok pd vss vss sg13_hv_nmos w=1u l=0.5u as=0.4p ad=0.4p ps=2.8u pd=2.8u
-xbpc bpok vss cap_cmim w=7e-6 l=7e-6
+xbpc bpok vss cap_cmim w=15e-6 l=15e-6
 
 * power-down
 * the output device is held off until the bias has charged bpok, also in power-down

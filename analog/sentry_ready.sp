@@ -1,11 +1,12 @@
 .subckt sentry_ready vdda vss vaon pd vbp vbn vrdy bgok ready
 
 * threshold inverters, each starved by two bias legs in series (i_u / 2)
-* the 0.5/20 and 0.5/14 inputs run at about 0.3 V overdrive, where the mobility term of
+* the long 0.5 um inputs run at about 0.3 V overdrive, where the mobility term of
 * vgs rises with temperature about as fast as vth falls.
+* 17 um puts the flag at 88 to 94 % of vbg with the 0.985 tap
 xleg_rdy_top leg_rdy vbp vdda vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 xleg_rdy thr_rdy vbp leg_rdy vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
-xin_rdy thr_rdy vrdy vss vss sg13_hv_nmos w=0.5u l=20u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xin_rdy thr_rdy vrdy vss vss sg13_hv_nmos w=0.5u l=17u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 
 xleg_vdda_top leg_vdda vbp vdda vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 xleg_vdda thr_vdda vbp leg_vdda vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8u pd=4.8u

@@ -1,12 +1,13 @@
 .subckt sentry_ref_divider vbg vss pdb vref vrdy
 
-* tap ratios, set for vbg_nom = 1.090 V
-* retune vbg_nom once the bandgap is final. rdy_ratio keeps the ready threshold at
-* the same fraction of vbg, and must stay below 1.
-.param vbg_nom=1.090 vref_nom=0.600 rdy_ratio={1.0838/vbg_nom}
+* tap ratios for vbg_nom = 1.0437 V
+* the vrdy tap sits just below vbg so that the ready inverter runs at its highest threshold,
+* where the corner spread of that threshold is the smallest fraction of vbg. 1.5 % above the
+* tap still leaves a 13 um top segment.
+.param vbg_nom=1.0437 vref_nom=0.600 rdy_ratio=0.985
 
-* rhigh string, 1.1 um wide and 820 um long in all (about 1.1 Mohm, 1 uA at 1.09 V)
-.param width=1.1u ltotal=820u
+* rhigh string, 1.2 um wide and 860 um long in all (about 1.04 Mohm, 1 uA at vbg_nom)
+.param width=1.2u ltotal=860u
 .param lbottom={ltotal*vref_nom/vbg_nom} ltop={ltotal*(1-rdy_ratio)} lmiddle={ltotal-lbottom-ltop}
 xtop vbg vrdy vss rhigh w={width} l={ltop}
 xmiddle vrdy vref vss rhigh w={width} l={lmiddle}

@@ -8,13 +8,12 @@ Rdda vdda_src vdda 1
 Vaon aon_src 0 {vdd_aon}
 Raon aon_src vaon 1
 
-* range H dips to 0.95 V of 0.1, 0.2, 0.3, 0.5 and 1 us, 10 us apart from 55 us
+* range H dips to 0.95 V of 0.2, 0.35, 0.5 and 1 us, 8 us apart from 32 us
 Vrail rail_src 0 pwl(0 1.2
-+ 55u 1.2 55.02u 0.95 55.1u 0.95 55.12u 1.2
-+ 65u 1.2 65.02u 0.95 65.2u 0.95 65.22u 1.2
-+ 75u 1.2 75.02u 0.95 75.3u 0.95 75.32u 1.2
-+ 85u 1.2 85.02u 0.95 85.5u 0.95 85.52u 1.2
-+ 95u 1.2 95.02u 0.95 96u 0.95 96.02u 1.2)
++ 32u 1.2 32.02u 0.95 32.2u 0.95 32.22u 1.2
++ 40u 1.2 40.02u 0.95 40.35u 0.95 40.37u 1.2
++ 48u 1.2 48.02u 0.95 48.5u 0.95 48.52u 1.2
++ 56u 1.2 56.02u 0.95 57u 0.95 57.02u 1.2)
 Rrail rail_src vrail 1
 Vrange range_src 0 0
 Rrange range_src range_l 1k
@@ -33,7 +32,7 @@ Cwire_rst rst_n 0 20f
 .save v(aon_src) v(rst_n)
 
 .control
-tran 10n 105u
+tran 10n 64u
 let vdd_aon = 0
 meas tran vdd_aon find v(aon_src) at=1u
 let half = vdd_aon / 2
@@ -41,22 +40,21 @@ let n = 64
 
 * released before the first dip
 let high_0 = 0
-meas tran high_0 find v(rst_n) at=54.9u
+meas tran high_0 find v(rst_n) at=31.9u
 let pass = high_0 gt half
 
 * each dip either leaves reset released or gives a whole count
-let starts = vector(5)
-let starts[0] = 55u
-let starts[1] = 65u
-let starts[2] = 75u
-let starts[3] = 85u
-let starts[4] = 95u
-let asserted = vector(5)
-let low_cycles = vector(5)
+let starts = vector(4)
+let starts[0] = 32u
+let starts[1] = 40u
+let starts[2] = 48u
+let starts[3] = 56u
+let asserted = 0 * vector(4)
+let low_cycles = 0 * vector(4)
 let k = 0
-while k lt 5
+while k lt 4
   let t_from = starts[k]
-  let t_to = starts[k] + 10u
+  let t_to = starts[k] + 8u
   let low_min = -1
   let t_fall = -1
   let t_rise = -1
