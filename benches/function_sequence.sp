@@ -1,0 +1,108 @@
+* whole-monitor sequence: power-up, range H brown-out through a VDDA dip, range L, power-down
+* VDDA ramp, then a dip to 1.8 V from 42 to 62 us while the rail is low on range H
+Vdda vdda_src 0 pwl(0 0 10u {vdd} 42u {vdd} 42.1u 1.8 62u 1.8 62.1u {vdd})
+Rdda vdda_src vdda 1
+Vaon aon_src 0 {vdd_aon}
+Raon aon_src vaon 1
+
+* core rail: range H brown-out 40 to 64 us, range L descent at 83 us and step at 86 us
+Vrail rail_src 0 pwl(0 1.2 40u 1.2 40.1u 0.95 64u 0.95 64.1u 1.2 83u 1.2 84u 0.9
++ 86u 0.9 86.1u 0.70 88u 0.70 88.1u 0.9)
+Rrail rail_src vrail 1
+
+* controls from the power controller at VDDA level
+Vrange range_src 0 pwl(0 0 82u 0 82.05u {vdd})
+Rrange range_src range_l 1k
+Vpd pd_src 0 pwl(0 0 97u 0 97.05u {vdd} 100u {vdd} 100.05u 0)
+Rpd pd_src pd 1k
+
+* 10 MHz always-on clock and hold select
+Vclk clk_src 0 pulse(0 {vdd_aon} 50n 1n 1n 49n 100n)
+Rclk clk_src clk 50
+Vhold hold_src 0 0
+Rhold hold_src long_hold 1k
+
+xdut vdda vaon 0 vrail range_l pd clk long_hold rst_n sentry_monitor
+
+* reset load: one buffer and its wire
+xrst_load rst_buf rst_n vaon 0 sg13g2_buf_1
+Cwire_rst rst_n 0 20f
+
+.save v(aon_src) v(rst_n) v(vrail) v(xdut.vref) v(xdut.brown) v(xdut.unready)
+
+.control
+tran 10n 125u
+let vdd_aon = 0
+meas tran vdd_aon find v(aon_src) at=1u
+let half = vdd_aon / 2
+let n = 64
+
+* power-up: reset held until unready falls, then N + 2 clocks, with vref settled
+let t_unready = -1
+let t_release = -1
+let vref_final = -1
+let vref_release = -1
+let early_high = 9
+meas tran t_unready when v(xdut.unready)=$&half fall=1
+meas tran t_release when v(rst_n)=$&half rise=1
+meas tran vref_final avg v(xdut.vref) from=37u to=40u
+meas tran vref_release find v(xdut.vref) at=$&t_release
+meas tran early_high max v(rst_n) from=0.5u to=$&t_unready
+let cycles = (t_release - t_unready) / 100n
+let ok_power = (t_release gt 0) * (t_release lt 39u) * (cycles gt n + 0.5) * (cycles lt n + 3.5)
+let ok_power = ok_power * (abs(vref_release - vref_final) lt 0.01 * vref_final) * (early_high lt 0.2 * vdd_aon)
+
+* range H brown-out: reset within 2 us, held through the VDDA dip
+let t_cross_h = -1
+let t_fall_h = -1
+let dip_max = 9
+meas tran t_cross_h when v(vrail)=1.080 fall=1
+meas tran t_fall_h when v(rst_n)=$&half fall=1 td=40u
+meas tran dip_max max v(rst_n) from=$&t_fall_h to=64.5u
+let delay_h = t_fall_h - t_cross_h
+let ok_h = (t_cross_h gt 40u) * (delay_h gt 0) * (delay_h lt 2u) * (dip_max lt 0.2 * vdd_aon)
+
+* recovery after the dip: N + 2 clocks from the later of brown and unready
+let t_brown_h = -1
+let t_unready_h = -1
+let t_release_h = -1
+let vref_release_h = -1
+meas tran t_brown_h when v(xdut.brown)=$&half fall=1 td=64u
+meas tran t_unready_h when v(xdut.unready)=$&half fall=1 td=62u
+meas tran t_release_h when v(rst_n)=$&half rise=1 td=64u
+meas tran vref_release_h find v(xdut.vref) at=$&t_release_h
+let t_clear_h = (t_brown_h gt t_unready_h) * t_brown_h + (t_unready_h ge t_brown_h) * t_unready_h
+let cycles_h = (t_release_h - t_clear_h) / 100n
+let ok_dip = (t_release_h lt 82u) * (cycles_h gt n + 0.5) * (cycles_h lt n + 3.5)
+let ok_dip = ok_dip * (abs(vref_release_h - vref_final) lt 0.01 * vref_final)
+
+* range L: no reset on the 0.9 V descent, then brown-out and recovery
+let range_min = -1
+let t_cross_l = -1
+let t_fall_l = -1
+let t_brown_l = -1
+let t_release_l = -1
+meas tran range_min min v(rst_n) from=82.5u to=86u
+meas tran t_cross_l when v(vrail)=0.810 fall=1 td=86u
+meas tran t_fall_l when v(rst_n)=$&half fall=1 td=86u
+meas tran t_brown_l when v(xdut.brown)=$&half fall=1 td=88u
+meas tran t_release_l when v(rst_n)=$&half rise=1 td=88u
+let delay_l = t_fall_l - t_cross_l
+let cycles_l = (t_release_l - t_brown_l) / 100n
+let ok_l = (range_min gt 0.8 * vdd_aon) * (t_cross_l gt 86u) * (delay_l gt 0) * (delay_l lt 2u)
+let ok_l = ok_l * (cycles_l gt n + 0.5) * (cycles_l lt n + 3.5) * (t_release_l lt 97u)
+
+* power-down pulse: reset at once, released only with vref back within 1 %
+let t_fall_pd = -1
+let t_release_pd = -1
+let vref_release_pd = -1
+meas tran t_fall_pd when v(rst_n)=$&half fall=1 td=97u
+meas tran t_release_pd when v(rst_n)=$&half rise=1 td=100u
+meas tran vref_release_pd find v(xdut.vref) at=$&t_release_pd
+let ok_pd = (t_fall_pd gt 97u) * (t_fall_pd lt 98u) * (t_release_pd gt 100u) * (t_release_pd lt 125u)
+let ok_pd = ok_pd * (abs(vref_release_pd - vref_final) lt 0.01 * vref_final)
+
+let pass = ok_power * ok_h * ok_dip * ok_l * ok_pd
+print cycles delay_h cycles_h delay_l cycles_l ok_power ok_h ok_dip ok_l ok_pd
+print pass
+.endc
