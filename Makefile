@@ -3,20 +3,22 @@ CONFIG := signoff/sentry.toml
 CORNERS := tt ss_hot ss_cold ff_cold
 CORNER ?= tt
 
-.PHONY: all test sim trip mc timer model layout drc lvs pex corner-name signoff-run
+.PHONY: all test sim trip mc timer timer-netlist model layout drc lvs pex corner-name signoff-run
 
 all: timer
 
-# generated timer netlist, rebuilt from the RTL
-timer:
+# generated timer netlist and its co-simulation image, rebuilt from the RTL
+timer-netlist:
 	sh rtl/synth_timer.sh
+
+timer: timer-netlist
 	sh tests/run_timer_tb.sh
 
 corner-name:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	*) echo "error: unknown corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
 
-sim: corner-name
+sim: corner-name timer-netlist
 	$(SIGNOFF) sim $(CONFIG) function --corner $(CORNER)
 
 trip: corner-name

@@ -7,7 +7,7 @@ range H trip over temperature on the analog path
 .include $ROOT/analog/sentry_rail_divider.sp
 .include $ROOT/analog/sentry_comparator.sp
 .include $ROOT/analog/sentry_level_shifter.sp
-.option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 rshunt=1e12
+.option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 rshunt=1e12 chgtol=1e-16
 
 * the hysteresis loop must start with the rail good
 .ic v(rail_ok)={vdd}

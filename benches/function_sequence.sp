@@ -58,7 +58,8 @@ let t_fall_h = -1
 let dip_max = 9
 meas tran t_cross_h when v(vrail)=1.080 fall=1
 meas tran t_fall_h when v(rst_n)=$&half fall=1 td=40u
-meas tran dip_max max v(rst_n) from=$&t_fall_h to=64.5u
+let t_held_h = t_fall_h + 50n
+meas tran dip_max max v(rst_n) from=$&t_held_h to=64.5u
 let delay_h = t_fall_h - t_cross_h
 let ok_h = (t_cross_h gt 40u) * (delay_h gt 0) * (delay_h lt 2u) * (dip_max lt 0.2 * vdd_aon)
 

@@ -2,7 +2,7 @@ bandgap loop gain
 .include $ROOT/analog/sentry_bias.sp
 .include $ROOT/analog/sentry_bgr_core.sp
 .include $ROOT/analog/sentry_bgr_amp.sp
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6
 
 vdda vdda 0 {vdd}
 vpd pd 0 0
@@ -17,6 +17,9 @@ lbreakp vx vinp 1g
 cinjm vinm inj 1
 vinj inj 0 dc 0 ac 1
 cgndp vinp 0 1
+
+* the core also has a zero-current solution, so the operating point is steered away from it
+.nodeset v(vbg)=1.04 v(vx)=0.63 v(vy)=0.63
 
 * reference string load
 xstring vbg 0 0 rhigh w=1e-6 l=737e-6

@@ -7,7 +7,7 @@ trip and hysteresis of both ranges on the analog path
 .include $ROOT/analog/sentry_rail_divider.sp
 .include $ROOT/analog/sentry_comparator.sp
 .include $ROOT/analog/sentry_level_shifter.sp
-.option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 rshunt=1e12
+.option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 rshunt=1e12 chgtol=1e-16
 
 * start with rail_ok high, as the 1.2 V rail requires
 * the operating point can otherwise park the hysteresis loop with rail_ok at mid-rail and
@@ -99,26 +99,33 @@ foreach pass 1 2
   end
   run
 
-  * a failed meas keeps the value set here
-  let fall_h_v = -1
-  let rise_h_v = -1
-  let fall_l_v = -1
-  let rise_l_v = -1
+  * a failed meas keeps the value set here; the crossings are read into their own names so
+  * that each figure is printed once
+  let cross_fall_h = -1
+  let cross_rise_h = -1
+  let cross_fall_l = -1
+  let cross_rise_l = -1
+  let reference = -1
   let start_h = 0
   let start_l = 0
   let time_fall_h = 0
   let time_fall_l = 0
   meas tran supply find v(vdda) at=1u
   let half = supply/2
-  meas tran vref_v find v(vref) at=1.9u
+  meas tran reference find v(vref) at=1.9u
   meas tran start_h when v(vrail)=1.19 fall=1
   meas tran start_l when v(range_l)=$&half rise=1
-  meas tran fall_h_v find v(vrail) when v(rail_ok)=$&half fall=1 td=$&start_h
+  meas tran cross_fall_h find v(vrail) when v(rail_ok)=$&half fall=1 td=$&start_h
   meas tran time_fall_h when v(rail_ok)=$&half fall=1 td=$&start_h
-  meas tran rise_h_v find v(vrail) when v(rail_ok)=$&half rise=1 td=$&time_fall_h
-  meas tran fall_l_v find v(vrail) when v(rail_ok)=$&half fall=1 td=$&start_l
+  meas tran cross_rise_h find v(vrail) when v(rail_ok)=$&half rise=1 td=$&time_fall_h
+  meas tran cross_fall_l find v(vrail) when v(rail_ok)=$&half fall=1 td=$&start_l
   meas tran time_fall_l when v(rail_ok)=$&half fall=1 td=$&start_l
-  meas tran rise_l_v find v(vrail) when v(rail_ok)=$&half rise=1 td=$&time_fall_l
+  meas tran cross_rise_l find v(vrail) when v(rail_ok)=$&half rise=1 td=$&time_fall_l
+  let fall_h_v = cross_fall_h
+  let rise_h_v = cross_rise_h
+  let fall_l_v = cross_fall_l
+  let rise_l_v = cross_rise_l
+  let vref_v = reference
   if (start_h = 0) | (time_fall_h = 0)
     let fall_h_v = -1
     let rise_h_v = -1
