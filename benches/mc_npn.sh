@@ -27,14 +27,14 @@ bandgap npn mismatch
 .include $root/analog/sentry_bgr_amp.sp
 .include $root/analog/sentry_bandgap.sp
 .include $root/analog/sentry_ref_divider.sp
-vdda vdda 0 3.3
+vdda vdda 0 pwl(0 0 10u 3.3)
 vpd pd 0 0
 xbias vdda 0 pd pdb vbp vbn sentry_bias
 xbandgap vdda 0 pd vbp vbn vbg bgok sentry_bandgap
 xreference vbg 0 pdb vref vrdy sentry_ref_divider
 
-* the core also has a zero-current solution, so the operating point is steered away from it
-.nodeset v(vbg)=1.04 v(xbandgap.vx)=0.63 v(xbandgap.vy)=0.63
+* each sample starts up from a VDDA ramp, because the core also has a zero-current operating point
+.save v(vbg) v(bgok)
 .control
 let samples = 0 * vector($count) - 1
 let k = 0
@@ -42,9 +42,13 @@ while k lt $count
   let seed = k + 1
   setseed \$&seed
   reset
-  op
-  * a failed or parked operating point leaves its sample below zero
-  let const.samples[k] = v(vbg) * (v(bgok) gt 1) - (v(bgok) le 1)
+  tran 100n 40u
+  let settled = -1
+  let flag = 0
+  meas tran settled avg v(vbg) from=36u to=40u
+  meas tran flag find v(bgok) at=40u
+  * a failed run or a parked core leaves its sample below zero
+  let const.samples[k] = settled * (flag gt 1) - (flag le 1)
   let k = k + 1
 end
 let vbg_mean_v = mean(samples)

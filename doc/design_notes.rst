@@ -103,6 +103,14 @@ Ready detector, level shifter and timer
    * - The mapped timer read rst_n undriven in Yosys.
      - The kit cells were unknown modules.
      - The Liberty file is read with -lib before the RTL.
+   * - Whole-monitor runs with the timer on its transistors stop with 'timestep too small' at
+       the first counting clock edge (21.7 us at tt), and while the timer powers up with VDD_AON.
+     - The kit's sg13g2 flip-flops do not converge at that edge. The timer alone reports the
+       clock node, and the whole monitor reports an npn13G2 of the core. Gear and backward Euler,
+       tighter and looser tolerances, more iterations, gmin, cshunt, a 1 kOhm clock source with
+       20 fF of wire and supply decoupling were tried, and none converged in the monitor.
+     - Not fixed. The function sequence runs with the mapped gate netlist in d_cosim, and the
+       transistor-level rows function_cells, aon_last and short_dip stay pending.
    * - The transistor-level timer costs 7 to 15 s of CPU for each simulated microsecond.
      - Every time point evaluates about 700 PSP transistors, and each 10 MHz clock edge needs
        tens of points.
@@ -126,5 +134,17 @@ Benches
    * - The npn mismatch run gave a sigma of 450 mV.
      - The first operating points failed or parked at zero current, and their samples kept the
        vector's initial values.
-     - Seeds start at 1, every sample is preset to a failing value, and the run fails when any
-       sample is below 0.5 V.
+     - Seeds start at 1, every sample starts up from a VDDA ramp instead of an operating point,
+       and the run fails when any sample is below 0.5 V.
+   * - The trip bench stopped at ss_cold during the range L sweep, and with cshunt=1e-16 the
+       operating point failed for some mismatch samples.
+     - Convergence of the npn13G2 core at -40 C, and cshunt disturbing the DC solution.
+     - The trip and drift benches run with chgtol=1e-16 and without cshunt.
+   * - The loop bench printed -1 at one corner or another, depending on the solver options.
+     - Its AC analysis needs a DC operating point, which the bias and start-up circuits make hard
+       to find.
+     - A nodeset on vbg, vx and vy lets tt, ss_hot and ss_cold converge. ff_cold still fails and
+       stays pending.
+   * - The trip bench printed each trip three times, which the sigma row refuses.
+     - Both sweep passes printed their measures under the figure names.
+     - The measures are read into their own names and each figure is printed once.

@@ -47,7 +47,8 @@ names the bench and row, or the pending entry, that covers it.
      - medium
      - A VDDA-good term in the ready detector, rising between 2.2 and 2.6 V with hysteresis, asserts
        the reset.
-     - function bench, VDDA dip to 1.8 V for 20 us with the rail at 0.95 V on range H.
+     - function bench, VDDA dip to 1.8 V for 20 us with the rail at 0.95 V on range H, held
+       through the dip at every corner.
    * - R5
      - A resistor ratio of 9.3 is far from the kit's zero-slope value near 7.5. vbg then rises 3.1 %
        at ss_hot and the range H trip leaves its window.
@@ -75,7 +76,9 @@ names the bench and row, or the pending entry, that covers it.
      - high
      - A VDD_AON-good term, sensed in the VDDA domain, is added to ready. unready then stays high
        until the always-on domain can run the timer, which is cleared during its own power-up.
-     - aon_last bench, own row aon_last.
+     - aon_last bench, own row aon_last, which is pending while the transistor-level timer does
+       not converge in ngspice. The VDD_AON-good thresholds of 0.85 to 0.95 V over the corners
+       come from a block run of the ready detector.
    * - S2
      - The trip rows can pass on the schematic bandgap core, so a shift from the drawn resistors,
        their contacts or the wiring of 72 npn instances is never seen.
@@ -91,4 +94,6 @@ names the bench and row, or the pending entry, that covers it.
      - brown and unready only set the synchroniser asynchronously. Its output alone clears the
        counter and the rst_n register, and it is released on a clock edge after both inputs are
        low, so any pulse that reaches the timer gives a full count.
-     - timer testbench, short pulses of several widths; dip bench, own row short_dip.
+     - timer testbench (tests/timer_tb.sv), short pulses of several widths down to under one
+       clock; short_dip bench, own row short_dip, which is pending for the same reason as
+       aon_last.

@@ -38,7 +38,39 @@ string, so the tap switches carry no DC current and add no error to the trip.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one run of `signoff run signoff/sentry.toml` on the schematic
+netlists, with the timer as its mapped gate netlist in the whole-monitor benches. No layout has
+been drawn or extracted yet. The worst corner is given where a row holds at every corner.
+
+| row | limit | tt | worst over corners | status |
+|---|---|---|---|---|
+| function_typical, whole-monitor sequence | pass | pass | | met |
+| function, same sequence at every corner | pass | pass | pass at all four | met |
+| trip_h, range H falling trip | 1.0476 to 1.1124 V | 1.0790 V | 1.0855 V (ss_hot) | met |
+| trip_l, range L falling trip | 0.7857 to 0.8343 V | 0.8093 V | 0.8142 V (ss_hot) | met |
+| hyst_h | 10 to 40 mV | 27.4 mV | 26.5 to 27.4 mV | met |
+| hyst_l | 10 to 40 mV | 21.9 mV | 21.0 mV (ss_cold) | met |
+| trip_h_sigma, 30 samples at tt | at most 16.2 mV | 8.87 mV | | met |
+| delay_h, rail step to reset | at most 2 us | 0.40 us | 0.50 us (ss_cold) | met |
+| delay_l | at most 2 us | 0.36 us | 0.44 us (ss_cold) | met |
+| startup_reference, VDDA ramp to 2.7 V | at most 40 us | 22.9 us | 25.8 us (ss_cold) | met |
+| startup_release | at most 50 us | 29.8 us | 34.5 us (ss_cold) | met |
+| startup_order, release minus settling | at least 0 us | 6.8 us | 4.5 us (ss_hot) | met |
+| startup_bias | at most 20 us | 17.9 us | 17.9 us (tt) | met |
+| bandgap_phase_margin | at least 50 deg | 70.1 deg | no value at ff_cold | pending |
+| vdda_current at 3.3 V, 27 C | at most 40 uA | 9.86 uA | | met |
+| powerdown_current (stretch) | at most 50 nA | 6.3 nA | | met |
+| trip_h_drift, -40 to 125 C (stretch) | at most 8 mV | 1.21 mV | | met |
+| function_cells, aon_last, short_dip | pass | no value | | pending |
+| model, logic and flow rows | | not built | | pending |
+
+The loop bench's operating point does not converge at ff_cold, so that corner has no figure.
+The function_cells, aon_last and short_dip rows need the timer on its transistors, where ngspice
+stops with 'timestep too small' at the first counting clock edge. Every open item is listed with
+its reason in `signoff/pending`, which `signoff run` prints.
+
+From the npn13G2 mismatch alone, `make mc` gives a sigma(vbg) of 9.3 mV (0.90 %) over 30 fixed
+seeds at tt, from `benches/mc_npn.sh` on the schematic.
 
 ## Set-up
 
@@ -71,4 +103,18 @@ because the transistor-level cells cost 7 to 15 s of CPU for each simulated micr
 function_cells, aon_last and short_dip run the same timer as sg13g2_stdcell transistors. The trip,
 drift and loop benches simulate the analog path without the timer.
 
-BENCH_TABLE
+| bench | simulated circuit | timer | CPU at tt |
+|---|---|---|---|
+| function | whole monitor, 125 us sequence | gate netlist | 131 s |
+| function_cells | same sequence | transistors | stops at 21.7 us after 138 s |
+| step | whole monitor, 100 ns rail steps | gate netlist | 81 s |
+| startup | whole monitor, VDDA ramp to 2.7 V | gate netlist | 58 s |
+| iq | whole monitor, running and powered down | gate netlist | 75 s |
+| aon_last | whole monitor, VDD_AON rising last | transistors | stops at 31.0 us after 45 s |
+| short_dip | whole monitor, four short range H dips | transistors | stops at 21.7 us after 138 s |
+| trip | analog path, both ranges swept down and up | none | 18 s |
+| drift | analog path, range H at -40, 27 and 125 C | none | 15 s |
+| loop | bias, bandgap and reference string load | none | 1 s |
+
+The CPU times are the wall times of single-thread runs in the sign-off run above, on an 8-core
+machine. The whole sign-off run took 34 CPU minutes and 6 minutes of wall time.
