@@ -1,10 +1,10 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit was drawn, by reading the plan against the
-requirements and working concrete cases by hand on the kit's model cards. A second reading of the
-plan added cases S1 to S3. Each case below held for the plan as first written. The last column
-names the bench and row, or the pending entry, that covers it.
+The architecture was reviewed before any circuit was drawn. It was read against the requirements,
+and concrete cases were worked through it on the kit's model cards, with no simulation. A second
+reading of the architecture added cases S1 to S3. Each case below held for the architecture as
+first written. The last column names the bench and row, or the pending entry, that covers it.
 
 .. list-table::
    :header-rows: 1
