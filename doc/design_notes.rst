@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was built, with its cause and the fix. Block
-figures come from schematic runs at tt unless a corner is named.
+Each entry is a failure met while the first cut was built, with its cause and the fix. Figures
+named here come from schematic simulations. Where no bench of the project is named they come
+from block decks run during design and not kept in the project, at tt unless a corner is named.
 
 Bandgap and bias
 ----------------
@@ -145,6 +146,16 @@ Benches
        to find.
      - A nodeset on vbg, vx and vy lets tt, ss_hot and ss_cold converge. ff_cold still fails and
        stays pending.
+   * - function_typical read 0 at tt although every event of the sequence had happened.
+     - The check that reset is held through the VDDA dip took the maximum of rst_n from the very
+       crossing at which it fell, where rst_n is still half the supply.
+     - The window starts 50 ns after that crossing.
+   * - Every start-up row gave no value.
+     - The measure of the last exit from the upper 1 % band finds nothing when the reference
+       never overshoots, and the sign-off run voids a run on a failed measure that other lines
+       use.
+     - Those two measures are listed in the bench's may_fail, and their preset of 0 stands for a
+       band that was never crossed.
    * - The trip bench printed each trip three times, which the sigma row refuses.
      - Both sweep passes printed their measures under the figure names.
      - The measures are read into their own names and each figure is printed once.

@@ -78,7 +78,7 @@ first written. The last column names the bench and row, or the pending entry, th
        until the always-on domain can run the timer, which is cleared during its own power-up.
      - aon_last bench, own row aon_last, which is pending while the transistor-level timer does
        not converge in ngspice. The VDD_AON-good thresholds of 0.85 to 0.95 V over the corners
-       come from a block run of the ready detector.
+       come from a schematic block run of the ready detector.
    * - S2
      - The trip rows can pass on the schematic bandgap core, so a shift from the drawn resistors,
        their contacts or the wiring of 72 npn instances is never seen.
