@@ -66,7 +66,7 @@ signoff-run:
 
 test: timer core-netlist
 	@if git rev-parse --git-dir >/dev/null 2>&1; then \
-	  git diff --exit-code --stat rtl/sentry_timer.spice || \
-	  { echo "error: rtl/sentry_timer.spice differs from the netlist just generated" >&2; exit 1; }; \
+	  git diff --exit-code --stat rtl/sentry_timer.spice rtl/sentry_timer_mapped.v || \
+	  { echo "error: the committed timer netlists differ from the ones just generated" >&2; exit 1; }; \
 	fi
 	$(MAKE) signoff-run
