@@ -13,8 +13,9 @@ all: timer
 timer-netlist:
 	sh rtl/synth_timer.sh
 
+# logic bench, reset test and the routed timer, as the sign-off runs them
 timer: timer-netlist
-	sh tests/run_timer_tb.sh
+	$(SIGNOFF) sim $(CONFIG) logic flow --corner tt --out build/timer_sim
 
 corner-name:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
@@ -40,8 +41,10 @@ mc:
 crossings: core-netlist
 	$(SIGNOFF) sim signoff/crossings/crossings.toml bgr_core loop trip startup vdda_held --samples 0 --out build/crossings
 
-model:
-	@echo "make $@: not built yet; it is listed in signoff/pending" >&2; exit 1
+# the model's block runs, parameters and trips beside the transistors' at one corner
+model: corner-name core-netlist
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out build/model
+	@cat build/model/spec/model/$(CORNER)/table.txt
 
 # bandgap core drawn in Magic, GDS in build/layout
 layout:
@@ -64,7 +67,8 @@ signoff-run:
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
-test: timer core-netlist
+test: timer-netlist core-netlist
+	python3 -m unittest discover -s tests -p 'test_*.py'
 	@if git rev-parse --git-dir >/dev/null 2>&1; then \
 	  git diff --exit-code --stat rtl/sentry_timer.spice rtl/sentry_timer_mapped.v || \
 	  { echo "error: the committed timer netlists differ from the ones just generated" >&2; exit 1; }; \

@@ -40,6 +40,9 @@ ac dec 20 10 100meg
 let loopgain = -(v(vy)-v(vx))/v(inj)
 let mag = db(loopgain)
 let ph = 180/pi*cph(loopgain)
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt mag ph
 * a failed meas keeps the old value, so preset a failing one
 let ugf = -1
 meas ac ugf when mag=0

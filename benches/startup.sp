@@ -17,10 +17,15 @@ Vclk clk_src 0 pulse(0 {vdd_aon} 50n 1n 1n 49n 100n)
 Vprobe vdda probe_top 0
 xprobe probe_top xdut.vbn 0 0 sg13_hv_nmos w=1u l=4u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 
-.save v(aon_src) v(rst_n) v(xdut.vref) i(vprobe)
+.save v(aon_src) v(rst_n) v(xdut.vref) i(vprobe) v(vdda) v(xdut.unready)
 
 .control
 tran 10n 60u
+
+* waveform for the datasheet's power-up plot
+set wr_singlescale
+set wr_vecnames
+wrdata startup_wave.txt v(vdda) v(xdut.vref) v(xdut.unready) v(rst_n)
 let vdd_aon = 0
 meas tran vdd_aon find v(aon_src) at=1u
 let half = vdd_aon / 2

@@ -1,0 +1,38 @@
+falling trips of both ranges on the analog path
+* the rail sweeps each falling window at slow (V/s) after a settled start, and moves at
+* fast in between. the range changes with the rail good, at 1.2 V.
+* a move at fast kicks vref by about 2.5 mV through the comparator's input pair, and it
+* takes about 10 us to settle, so the rail waits for hold at the top of each window.
+.param settle=40u slow=@SLOW@ fast=1e5 hold=@HOLD@
+.param h_hi=@H_HI@ h_lo=@H_LO@ l_hi=@L_HI@ l_lo=@L_LO@
+.param t1={settle} t2={t1+(1.2-h_hi)/fast} t3={t2+hold+(h_hi-h_lo)/slow} t4={t3+(1.2-h_lo)/fast}
+.param t5={t4+4u} t6={t5+(1.2-l_hi)/fast} t7={t6+hold+(l_hi-l_lo)/slow} stop={t7+1u}
+vsupply vdda 0 pwl(0 0 10u {vdd})
+vaon vaon 0 {vdd_aon}
+vpd pd_src 0 0
+rpd pd_src pd 1k
+cpd pd 0 50f
+vrange range_src 0 pwl(0 0 {t4+2u} 0 {t4+2.01u} {vdd})
+rrange range_src range_l 10k
+crange range_l 0 50f
+vrail rail_src 0 pwl(0 1.2 {t1} 1.2 {t2} {h_hi} {t2+hold} {h_hi} {t3} {h_lo} {t4} 1.2 {t5} 1.2 {t6} {l_hi}
++ {t6+hold} {l_hi} {t7} {l_lo})
+rrail rail_src vrail 10
+
+xbias vdda 0 pd pdb vbp vbn sentry_bias
+xbandgap vdda 0 pd vbp vbn vbg bgok sentry_bandgap
+xreference vbg 0 pdb vref vrdy sentry_ref_divider
+xrail vdda 0 vrail pdb range_l rail_ok vsense sentry_rail_divider
+xcomparator vdda 0 pd vbp vbn vsense vref rail_ok sentry_comparator
+xshifter vdda vaon 0 rail_ok brown sentry_level_shifter
+
+.tran 100n {stop}
+
+.control
+save v(vdda) v(vrail) v(rail_ok) v(range_l) v(vref)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata fall.txt v(vdda) v(vrail) v(rail_ok) v(range_l) v(vref)
+.endc
+.end
