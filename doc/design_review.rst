@@ -76,16 +76,17 @@ first written. The last column names the bench and row, or the pending entry, th
      - high
      - A VDD_AON-good term, sensed in the VDDA domain, is added to ready. unready then stays high
        until the always-on domain can run the timer, which is cleared during its own power-up.
-     - aon_last bench, own row aon_last, which is pending while the transistor-level timer does
-       not converge in ngspice. The VDD_AON-good thresholds of 0.85 to 0.95 V over the corners
-       come from a schematic block run of the ready detector.
+     - aon_rise, aon_return and aon_dip benches and rows (timer on transistors, tt). The
+       VDD_AON-good thresholds of 0.85 to 0.95 V over the corners come from a schematic block run
+       of the ready detector.
    * - S2
      - The trip rows can pass on the schematic bandgap core, so a shift from the drawn resistors,
        their contacts or the wiring of 72 npn instances is never seen.
      - medium
      - The drawn core gets its own configuration of kind analog with DRC, LVS and extraction, and the
        trip bench simulates the extracted core once it exists.
-     - not built yet; listed in signoff/pending (bgr_core_layout).
+     - configuration signoff/sentry_bgr_core.toml (DRC, LVS, extraction, row core_balance); every
+       monitor bench that contains the core simulates its extracted netlist.
    * - S3
      - A rail dip about as long as the comparator delay gives brown a pulse of any width. A runt
        that clears the rst_n register but not the synchroniser or counter releases the reset less
@@ -94,9 +95,9 @@ first written. The last column names the bench and row, or the pending entry, th
      - brown and unready only set the synchroniser asynchronously. Its output alone clears the
        counter and the rst_n register, and it is released on a clock edge after both inputs are
        low, so any pulse that reaches the timer gives a full count.
-     - timer testbench (tests/timer_tb.sv), short pulses of several widths down to under one
-       clock; short_dip bench, own row short_dip, which is pending for the same reason as
-       aon_last.
+     - logic bench (logic/logic_tb.sv, row logic_bench), runts of several widths down to under
+       one clock on brown and unready; dip_200ns, dip_350ns, dip_500ns and dip_1us benches with
+       the timer on transistors.
 
 Review of the first cut
 -----------------------
@@ -156,6 +157,25 @@ is the first cut's behaviour.
      - The core's schematic is generated from the same unit length and counts as the layout
        script, one rppd instance a unit, with the dummies shorted.
      - LVS of the core's own configuration (signoff/sentry_bgr_core.toml)
+   * - F6
+     - A circuit fault planted in the drawn core's schematic reaches no simulation, because the
+       benches use its extraction, and a fault planted in the layout moves the model and the
+       transistors alike, so model_trip_h never fails.
+     - high
+     - The model-moving fault is planted in the reference string, which stays schematic, and the
+       model's own falling trips have rows of their own (model_fall_h and model_fall_l) that hold
+       them to the trip windows.
+     - model bench, rows model_fall_h and model_fall_l; fault
+       tests/faults/reference_tap_length.patch, which fails model_fall_h
+   * - F7
+     - The stock flow synthesises the timer again and buffers its ports, so the routed netlist
+       is not the one that the monitor simulates.
+     - medium
+     - The flow places and routes the committed mapped netlist (SYNTH_NETLIST_FILES) with
+       DONT_BUFFER_PORTS = 1 and every logic cell on the flow's do-not-use list. The flow bench
+       compares the routed cells with that netlist and names the clock-tree, hold, fanout and
+       fill cells that the flow adds.
+     - flow bench, rows flow_violations and the four slack rows
    * - F8
      - CI's wall time is set by its longest single run plus the layout build, and two 20-minute
        timer benches would break 30 minutes.

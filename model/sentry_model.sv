@@ -196,7 +196,7 @@ module sentry_model #(
             threshold = reference(vdda, temp_c) + offset(rail_ok ? vos_fall0 : vos_rise0, vdda, temp_c);
             if (rail_ok ? vsense >= threshold : vsense <= threshold) begin
                 decided_at = -1.0;
-                @(vrail or vdda or temp_c or range_l or pd);
+                @(vrail or vdda or vdda_good or temp_c or range_l or pd);
             end else begin
                 if (decided_at < 0.0) decided_at = seconds();
                 event_at = decided_at + (rail_ok
@@ -208,7 +208,7 @@ module sentry_model #(
                 end else begin
                     fork
                         #(remaining_ns(event_at));
-                        @(vrail or vdda or temp_c or range_l or pd);
+                        @(vrail or vdda or vdda_good or temp_c or range_l or pd);
                     join_any
                     disable fork;
                 end
@@ -221,12 +221,18 @@ module sentry_model #(
     assign unready = !ready;
 
     // release timer, the RTL unchanged
+    logic timer_rst_n;
+
     sentry_timer timer (
         .clk(clk),
         .long_hold(long_hold),
         .brown(brown),
         .unready(unready),
-        .rst_n(rst_n)
+        .rst_n(timer_rst_n)
     );
+
+    // the ready detector's open-drain hold on rst_n, which also covers the timer's unknown
+    // state at power-up
+    assign rst_n = ready ? timer_rst_n : 1'b0;
 
 endmodule
