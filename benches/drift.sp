@@ -13,10 +13,12 @@ range H trip over temperature on the analog path
 .ic v(rail_ok)={vdd}
 
 * falling sweep on range H: fast to the window top, then slow through it
-.param settle=2u slow=15e3 fast=1e5 top=1.155 bottom=1.0
+* in the second pass the rail waits for hold at the top of its window, because the move at
+* fast kicks vref by up to 2.5 mV for about 10 us
+.param settle=2u slow=15e3 fast=1e5 top=1.155 bottom=1.0 hold=0
 .param t1={settle}
 .param t2={t1+(1.2-top)/fast}
-.param t3={t2+(top-bottom)/slow}
+.param t3={t2+hold+(top-bottom)/slow}
 .param tstop={t3+0.5u}
 
 vsupply vdda 0 {vdd}
@@ -27,7 +29,7 @@ cpd pd 0 50f
 vrange range_drive 0 0
 rrange range_drive range_l 10k
 crange range_l 0 50f
-vrail rail_drive 0 pwl(0 1.2 {t1} 1.2 {t2} {top} {t3} {bottom})
+vrail rail_drive 0 pwl(0 1.2 {t1} 1.2 {t2} {top} {t2+hold} {top} {t3} {bottom})
 rrail rail_drive vrail 10
 
 xbias vdda 0 pd pdb vbp vbn sentry_bias
@@ -48,6 +50,7 @@ foreach celsius -40 27 125
   alterparam top = 1.155
   alterparam bottom = 1.0
   alterparam slow = 15e3
+  alterparam hold = 0
   reset
   option temp=$celsius
   run
@@ -61,6 +64,7 @@ foreach celsius -40 27 125
     let edge = trip - 2m
     alterparam bottom = $&edge
     alterparam slow = 1e3
+    alterparam hold = 15e-6
     reset
     option temp=$celsius
     run

@@ -12,20 +12,22 @@ trip and hysteresis of both ranges on the analog path
 * rail timeline
 * each crossing has its own window, swept at slow (V/s), and the rail moves at fast
 * between windows. the control block below narrows the windows for the second pass.
-.param settle=40u slow=15e3 fast=1e5
+* a move at fast kicks vref by up to 2.5 mV through the comparator's input pair for about
+* 10 us, so in the second pass the rail waits for hold at the start of each window.
+.param settle=40u slow=15e3 fast=1e5 hold=0
 .param fh_hi=1.155 fh_lo=1.0 rh_lo=1.01 rh_hi=1.19
 .param fl_hi=0.87 fl_lo=0.75 rl_lo=0.76 rl_hi=0.89
 .param t1={settle}
 .param t2={t1+(1.2-fh_hi)/fast}
-.param t3={t2+(fh_hi-fh_lo)/slow}
+.param t3={t2+hold+(fh_hi-fh_lo)/slow}
 .param t4={t3+abs(rh_lo-fh_lo)/fast}
-.param t5={t4+(rh_hi-rh_lo)/slow}
+.param t5={t4+hold+(rh_hi-rh_lo)/slow}
 .param t6={t5+(1.2-rh_hi)/fast}
 .param t7={t6+2u}
 .param t8={t7+(1.2-fl_hi)/fast}
-.param t9={t8+(fl_hi-fl_lo)/slow}
+.param t9={t8+hold+(fl_hi-fl_lo)/slow}
 .param t10={t9+abs(rl_lo-fl_lo)/fast}
-.param t11={t10+(rl_hi-rl_lo)/slow}
+.param t11={t10+hold+(rl_hi-rl_lo)/slow}
 .param tstop={t11+1u}
 
 * supplies
@@ -43,8 +45,9 @@ rrange range_drive range_l 10k
 crange range_l 0 50f
 
 * rail, 10 ohm source
-vrail rail_drive 0 pwl(0 1.2 {t1} 1.2 {t2} {fh_hi} {t3} {fh_lo} {t4} {rh_lo} {t5} {rh_hi}
-+ {t6} 1.2 {t7} 1.2 {t8} {fl_hi} {t9} {fl_lo} {t10} {rl_lo} {t11} {rl_hi})
+vrail rail_drive 0 pwl(0 1.2 {t1} 1.2 {t2} {fh_hi} {t2+hold} {fh_hi} {t3} {fh_lo} {t4} {rh_lo}
++ {t4+hold} {rh_lo} {t5} {rh_hi} {t6} 1.2 {t7} 1.2 {t8} {fl_hi} {t8+hold} {fl_hi} {t9} {fl_lo}
++ {t10} {rl_lo} {t10+hold} {rl_lo} {t11} {rl_hi})
 rrail rail_drive vrail 10
 
 * analog path
@@ -93,6 +96,7 @@ foreach pass 1 2
     let edge = rise_l_v + margin
     alterparam rl_hi = $&edge
     alterparam slow = 1e3
+    alterparam hold = 15e-6
     reset
   end
   run
