@@ -8,25 +8,16 @@ from collections import Counter
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "rtl"))
+
+from timer_netlists import (MAPPED, BenchError, cell_netlist, check_netlists, read_text,  # noqa: E402
+                            subcircuits, verilog_instances)
+
 WORK = ROOT / "build" / "flow"
 RESULTS = WORK / "results" / "ihp-sg13g2" / "sentry_timer" / "base"
 REPORTS = WORK / "reports" / "ihp-sg13g2" / "sentry_timer" / "base"
 LOGS = WORK / "logs" / "ihp-sg13g2" / "sentry_timer" / "base"
-MAPPED = ROOT / "rtl" / "sentry_timer_mapped.v"
-SPICE = ROOT / "rtl" / "sentry_timer.spice"
-KIT_SPICE = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 FLOW_SECONDS = 480
-
-
-class BenchError(Exception):
-    pass
-
-
-def read_text(path):
-    try:
-        return Path(path).read_text()
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error.strerror}")
 
 
 def run_flow(log_path):
@@ -45,15 +36,6 @@ def run_flow(log_path):
 
 # netlists
 
-def verilog_cells(path):
-    cells = {}
-    for kind, name in re.findall(r"^\s*(sg13g2_\w+)\s+(\S+)\s*\(", read_text(path), re.M):
-        cells[name.lstrip("\\")] = kind
-    if not cells:
-        raise BenchError(f"no sg13g2 cells found in {path}")
-    return cells
-
-
 def def_cells(path):
     text = read_text(path)
     section = re.search(r"^COMPONENTS (\d+) ;(.*?)^END COMPONENTS", text, re.M | re.S)
@@ -65,60 +47,6 @@ def def_cells(path):
     if len(cells) != int(section.group(1)):
         raise BenchError(f"{path} declares {section.group(1)} components, {len(cells)} were read")
     return cells
-
-
-def spice_instances(path):
-    kinds = []
-    nodes = []
-    for line in read_text(path).splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*") or words[0].startswith("."):
-            continue
-        if words[0][0].lower() != "x":
-            raise BenchError(f"{path}: unexpected line '{line}'")
-        kinds.append(words[-1])
-        nodes.append(len(words) - 2)
-    return kinds, nodes
-
-
-def subcircuits(path, seen=None):
-    seen = set() if seen is None else seen
-    path = Path(path).resolve()
-    if path in seen:
-        return {}
-    seen.add(path)
-    found = {}
-    for line in read_text(path).splitlines():
-        words = line.split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1:
-            ports = [word for word in words[2:] if "=" not in word]
-            found[words[1].lower()] = len(ports)
-        elif keyword in (".include", ".inc") and len(words) > 1:
-            target = Path(words[1].strip("'\""))
-            found.update(subcircuits(target if target.is_absolute() else path.parent / target, seen))
-    return found
-
-
-def kit_subset(kinds, out_path):
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise BenchError("neither SIGNOFF_NETLIST nor PDK_ROOT is set")
-    wanted = {kind.lower() for kind in kinds}
-    lines = []
-    keep = False
-    for line in read_text(Path(pdk) / KIT_SPICE).splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            keep = len(words) > 1 and words[1].lower() in wanted
-        if keep:
-            lines.append(line)
-        if words and words[0].lower() == ".ends":
-            keep = False
-    Path(out_path).write_text("\n".join(lines) + "\n")
-    return out_path
 
 
 # added cells
@@ -174,25 +102,6 @@ def compare_cells(mapped, routed):
     return errors, notes, logic_kinds
 
 
-def check_simulated(mapped, logic_kinds, netlist_path):
-    errors = []
-    spice_kinds, spice_nodes = spice_instances(SPICE)
-    if Counter(spice_kinds) != Counter(mapped.values()):
-        errors.append(f"{SPICE.name} and {MAPPED.name} differ in cell types or counts: "
-                      f"{sorted((Counter(spice_kinds) - Counter(mapped.values())).items())} against "
-                      f"{sorted((Counter(mapped.values()) - Counter(spice_kinds)).items())}")
-    defined = subcircuits(netlist_path)
-    for kind in sorted(set(spice_kinds) | logic_kinds):
-        if kind.lower() not in defined:
-            errors.append(f"{kind} has no .subckt in {netlist_path}")
-    for kind, count in zip(spice_kinds, spice_nodes):
-        ports = defined.get(kind.lower())
-        if ports is not None and ports != count:
-            errors.append(f"{SPICE.name} gives {kind} {count} nodes, its .subckt has {ports}")
-            break
-    return errors
-
-
 # reports
 
 def drc_count(path):
@@ -244,18 +153,20 @@ def main():
         own_hold = metric(LOGS / "6_report.json", "finish__timing__hold__ws")
         print(f"flow: the flow's own worst slack over both corners, setup {own_setup:.4f} ns, hold {own_hold:.4f} ns")
 
-        mapped = verilog_cells(MAPPED)
+        mapped = {name: kind for name, (kind, _) in verilog_instances(MAPPED).items()}
         routed = def_cells(RESULTS / "6_final.def")
         cell_errors, notes, logic_kinds = compare_cells(mapped, routed)
         errors += cell_errors
         for note in notes:
             print(f"flow: {note}")
 
-        netlist = os.environ.get("SIGNOFF_NETLIST")
-        if not netlist:
-            netlist = kit_subset(set(mapped.values()), WORK / "cells.spice")
-            print(f"flow: SIGNOFF_NETLIST not set, using {netlist} from the kit")
-        errors += check_simulated(mapped, logic_kinds, netlist)
+        # the routed logic cells are those of the netlist that the monitor simulates, and each one
+        # has its transistor netlist in the cells that the sign-off gives the benches
+        netlist = cell_netlist(WORK, "flow")
+        defined = subcircuits(netlist)
+        netlist_errors, _ = check_netlists(defined)
+        errors += netlist_errors
+        errors += [f"{kind} has no .subckt in {netlist}" for kind in sorted(logic_kinds) if kind.lower() not in defined]
     except BenchError as error:
         errors.append(str(error))
 
