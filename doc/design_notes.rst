@@ -322,6 +322,47 @@ Benches
        1.0386 to 1.0383 V. At the crossing of ff, 3.6 V, 125 C and wcs passives (outside CI)
        the operating point still comes from the fallback, with the same 1.0476 V either way.
 
+Model, logic bench and flow
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - The model bench's transistor sweep put the range H falling trip 3.8 mV above the model's
+       at tt, and the trip bench's figures carried the same offset.
+     - Moving the rail at 0.1 V/us to the top of the fine window kicks vref through the
+       comparator's input pair. vref fell 1.2 mV, rose 2.4 mV above its settled value and took
+       about 10 us to return, and the fine sweep crossed the trip 2 us after the move. The trip
+       therefore read about 3.5 mV high at the rail, and the rising trip about 3 mV low.
+     - The fine windows of the trip, drift and model benches start after 15 us at their top, and
+       the figures are now the static trips (tt: 1.0793 V against 1.0831 V, hysteresis 26.9 mV
+       against 23.5 mV on range H). The kick is the monitor's own behaviour and is kept: for
+       about 10 us after a fast rail edge the trip sits up to 4 mV higher, which asserts reset
+       earlier.
+   * - The model bench's ramp deck and its transistor sweep stopped with 'timestep too small' at
+       an npn13G2 of the extracted core.
+     - The decks ran with the configuration's options alone, without the tighter reltol that
+       the trip bench sets, and the ramp deck also had a 100 ns step limit.
+     - Every deck of the model bench adds reltol=1e-4 and chgtol=1e-16, as the trip bench does,
+       and the ramp deck has no step limit.
+   * - The model's first trips were exactly its built-in values while a parameter file was
+       given.
+     - Icarus evaluated the case statement on a string name wrongly and printed 'VVP ERROR'
+       without stopping.
+     - Names are compared in an if chain, the model stops unless it reads exactly 26 parameters,
+       and the bench fails on any error line of the Icarus run.
+   * - The logic bench found rst_n unknown at power-up, until the first clock edge.
+     - The model set brown and unready from initial values, which make no event, so the
+       timer's asynchronous clear missed them. The circuit holds rst_n low through the ready
+       detector's open-drain pull-down, which the first model left out.
+     - The model holds rst_n low while ready is low, as that pull-down does.
+   * - A freeze of the mapped cells in the flow (set_dont_touch) stopped repair_design with
+       RSZ-3006.
+     - The repair cannot put a buffer in front of a pin that may not be touched.
+     - Every logic cell is on the flow's DONT_USE_CELLS list instead, so the tools can add
+       buffers, delay cells, ties and fillers but never resize or clone a gate.
+
 Drawn bandgap core
 ------------------
 
@@ -425,3 +466,15 @@ VDDA, so its last two columns agree.
 The last figure is the closest to its limit. With fast MOS and slow passives at 3.6 V, VDDA
 stepping from 2.0 to 3.6 V in 2 us leaves vref 0.7 % low when the count runs out 5.8 us later,
 because the loop recovers from the step within about 4 us.
+
+Mismatch at the corners
+-----------------------
+
+The trip bench ran with mismatch on every device over seeds 1 to 30 at ss_hot and ff_cold on
+commit 3b93b42, outside CI. The range H sigma was 13.3 mV at ss_hot and 8.4 mV at ff_cold,
+against 10.1 mV over 300 seeds at tt, because the npn13G2 area mismatch moves vbg by a fixed
+share of VT and the reference's spread grows with temperature. At ss_hot samples 18 and 28 fell
+outside the range H window by 0.3 and 0.2 mV, and sample 18 outside the range L window by
+0.5 mV. No change was made: the rows hold the nominal trip at every corner and the sigma at tt,
+and a wider npn array or a trim of the reference tap is the remedy. The datasheet lists it.
+

@@ -62,7 +62,7 @@ def trips(run):
 
 
 def power_up(run):
-    wave = table(run / "spec" / "startup" / "tt" / "startup_wave.txt")
+    wave = table(run / "spec" / "startup" / "tt_vdd_2.7" / "startup_wave.txt")
     time = [moment * 1e6 for moment in wave["time"]]
     figure, axes = plt.subplots(3, 1, figsize=(7, 5), sharex=True)
     axes[0].plot(time, wave["v(vdda)"], label="VDDA")

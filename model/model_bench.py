@@ -249,12 +249,12 @@ def main():
             ("range L falling trip", "V", model["fall_l_v"], fall_l),
             ("range H rising trip", "V", model["rise_h_v"], None),
             ("range L rising trip", "V", model["rise_l_v"], None),
-            ("range H delay, 100 ns step to 0.95 V", "us", model["delay_h_us"], None),
-            ("range L delay, 100 ns step to 0.70 V", "us", model["delay_l_us"], None)]
-    table = [f"corner {corner.name}: {corner.temp:g} C, VDDA {corner.vdd:g} V", f"{'':40s} {'model':>9s} {'transistors':>12s}"]
+            ("range H comparator delay, 1.2 to 0.95 V", "us", model["delay_h_us"], None),
+            ("range L comparator delay, 0.9 to 0.70 V", "us", model["delay_l_us"], None)]
+    table = [f"corner {corner.name}: {corner.temp:g} C, VDDA {corner.vdd:g} V", f"{'':44s} {'model':>9s} {'transistors':>12s}"]
     for label, unit, mine, theirs in rows:
         theirs = "" if theirs is None else f"{theirs:.4f}"
-        table.append(f"{label + ' (' + unit + ')':40s} {mine:9.4f} {theirs:>12s}")
+        table.append(f"{label + ' (' + unit + ')':44s} {mine:9.4f} {theirs:>12s}")
     (corner.work / "table.txt").write_text("\n".join(table) + "\n")
 
     figures = {"fall_h_err_mv": abs(model["fall_h_v"] - fall_h) * 1e3, "fall_l_err_mv": abs(model["fall_l_v"] - fall_l) * 1e3,
