@@ -330,7 +330,8 @@ a two-flop synchroniser and the counter release rst_n after 64 (long_hold = 0) o
 
 Assertion. A rail falling through the trip clears the timer asynchronously, so rst_n follows the
 comparator and the level shifter with no clock. A rail dip that the comparator passes as a pulse
-of any width either leaves rst_n released or holds it low for a whole new count, never less.
+of any width either leaves rst_n released or holds it low for a whole new count, never less
+(logic bench with runts down to 1 ps on the timer's inputs; dip benches of 0.2 to 1 us at tt).
 
 ::
 
@@ -350,10 +351,11 @@ of any width either leaves rst_n released or holds it low for a whole new count,
 Application notes
 -----------------
 
-Supply order. VDDA, the rail and VDD_AON may come up in any order. unready stays high until VDDA
-is above its good level, the bias runs, the bandgap start-up has handed over and VDD_AON is
-good, and the ready detector's open-drain pull-down holds rst_n low while VDD_AON is too low for
-the timer. With VDDA ramped in 10 us to 2.7 V, reset releases 26 to 31 us after the start of the
+Supply order. unready stays high until VDDA is above its good level, the bias runs, the bandgap
+start-up has handed over and VDD_AON is good, and the ready detector's open-drain pull-down holds
+rst_n low while VDD_AON is too low for the timer. The benches cover VDDA rising with the rail and
+VDD_AON present (startup, every corner), and VDD_AON rising last, dropping to 0 V and dipping to
+0.5 V (aon_rise, aon_return and aon_dip, tt). With VDDA ramped in 10 us to 2.7 V, reset releases 26 to 31 us after the start of the
 ramp. A VDDA sag below 2.03 to 2.15 V asserts reset. In the model bench's ramp run (VDDA down to
 1.8 V and back at 50 mV/us) ready returned 0.56 to 0.70 us after VDDA was good again, and the
 reset followed one whole count later.
@@ -392,9 +394,9 @@ with dT the temperature less the corner's. vref comes from the bandgap and refer
 alone at -40, 27 and 125 C and at the other end of the supply range, the k ratios from the rail
 string alone, and the offsets and delays from the comparator alone (with its bias and a level
 shifter load) on 0.6 mV/us ramps and 100 ns steps of 10 and 80 mV. The ready behaviour uses the
-VDDA-good thresholds and ready delays of the ramp run in the table above; the model waits the
-first power-up's delay after every return of VDDA, which is longer than the transistors' after a
-sag that leaves the bandgap running. The model's delay covers the comparator alone (0.31 to 0.40
+VDDA-good thresholds and ready delays of the ramp run in the table above. The model waits the
+first power-up's delay after every return of VDDA, which is longer than the 0.56 to 0.70 us that
+the transistors took after the ramp run's sag to 1.8 V. The model's delay covers the comparator alone (0.31 to 0.40
 us for the 100 ns steps), without the level shifter, divider and timer of the transistor rows.
 `make model CORNER=ss_hot` runs the bench at one corner and prints the model's trips beside
 the transistors'.

@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from measure import MeasureError, crossing, delay_fit, longest, quadratic, read_printed, read_table, value_at
@@ -233,17 +234,25 @@ def model_run(corner, parameters):
 
 def main():
     corner = Corner()
-    try:
-        reference, vrefs = bandgap(corner)
-        ready_parameters, ready_facts = ready(corner)
-        taps = rail(corner)
-        comparator_parameters, comparator_facts = comparator(corner, vrefs)
-        parameters = {"temp0": corner.temp, "vdda0": corner.vdd, **reference, **taps, **comparator_parameters,
-                      **ready_parameters}
-        model = model_run(corner, parameters)
-        fall_h, fall_l = transistor_falls(corner)
-    except (MeasureError, subprocess.TimeoutExpired) as error:
-        sys.exit(f"model bench: {error}")
+
+    # the ramp run and the transistor sweep are the long ones, so each runs beside the block
+    # runs, one ngspice process each
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        ramp = pool.submit(ready, corner)
+        sweep = pool.submit(transistor_falls, corner)
+        try:
+            reference, vrefs = bandgap(corner)
+            taps = rail(corner)
+            comparator_parameters, comparator_facts = comparator(corner, vrefs)
+            ready_parameters, ready_facts = ramp.result()
+            parameters = {"temp0": corner.temp, "vdda0": corner.vdd, **reference, **taps, **comparator_parameters,
+                          **ready_parameters}
+            model = model_run(corner, parameters)
+            fall_h, fall_l = sweep.result()
+        except (MeasureError, subprocess.TimeoutExpired) as error:
+            ramp.cancel()
+            sweep.cancel()
+            sys.exit(f"model bench: {error}")
 
     rows = [("range H falling trip", "V", model["fall_h_v"], fall_h),
             ("range L falling trip", "V", model["fall_l_v"], fall_l),

@@ -146,8 +146,8 @@ the specification stays open in `signoff/pending`.
 ## Set-up
 
 The project needs the sign-off command `signoff`, which is installed on the machine with the IHP
-SG13G2 PDK under `$PDK_ROOT`, ngspice with d_cosim, Icarus Verilog, Yosys, Magic, Netgen and
-KLayout with its Python module. Only a last line of SIGNOFF PASS from `signoff run` means signed
+SG13G2 PDK under `$PDK_ROOT` and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and
+ngspice with d_cosim, Icarus Verilog, Yosys, Magic, Netgen and KLayout with its Python module. Only a last line of SIGNOFF PASS from `signoff run` means signed
 off. SIGNOFF OPEN means that every failure is on the pending list in `signoff/pending`.
 
 ```
