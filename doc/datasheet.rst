@@ -351,6 +351,9 @@ of any width either leaves rst_n released or holds it low for a whole new count,
 Application notes
 -----------------
 
+The figures in these notes come from the final sign-off run (schematic with the core extracted)
+unless another run is named.
+
 Supply order. unready stays high until VDDA is above its good level, the bias runs, the bandgap
 start-up has handed over and VDD_AON is good, and the ready detector's open-drain pull-down holds
 rst_n low while VDD_AON is too low for the timer. The benches cover VDDA rising with the rail and
@@ -374,7 +377,9 @@ whole count (66 edges).
 Loading. vrail sees the rail string, about 1.2 MOhm, and 0.1 pF of tap wiring. The hysteresis
 tap switches carry no DC current, so a source resistance of a few ohms adds no trip error. For
 about 10 us after a fast rail edge (0.1 V/us) vref is kicked by up to 2.5 mV through the
-comparator's input pair, which can move the trip up by up to 4 mV, towards an earlier reset.
+comparator's input pair, which can move the trip up by up to 4 mV, towards an earlier reset
+(schematic, the model bench's transistor sweep at tt before its fine window waited; design
+notes, section "Model, logic bench and flow").
 
 Behavioural model
 -----------------
@@ -397,7 +402,8 @@ shifter load) on 0.6 mV/us ramps and 100 ns steps of 10 and 80 mV. The ready beh
 VDDA-good thresholds and ready delays of the ramp run in the table above. The model waits the
 first power-up's delay after every return of VDDA, which is longer than the 0.56 to 0.70 us that
 the transistors took after the ramp run's sag to 1.8 V. The model's delay covers the comparator alone (0.31 to 0.40
-us for the 100 ns steps), without the level shifter, divider and timer of the transistor rows.
+us for the 100 ns steps; model, final sign-off run), without the level shifter, divider and
+timer of the transistor rows.
 `make model CORNER=ss_hot` runs the bench at one corner and prints the model's trips beside
 the transistors'.
 

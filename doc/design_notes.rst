@@ -357,6 +357,11 @@ Model, logic bench and flow
        timer's asynchronous clear missed them. The circuit holds rst_n low through the ready
        detector's open-drain pull-down, which the first model left out.
      - The model holds rst_n low while ready is low, as that pull-down does.
+   * - A bench that holds vdda at 3.3 V from time zero never saw the model become ready.
+     - The VDDA-good block of the model ran only on a change of vdda, and a value set at time
+       zero makes no event.
+     - The block also runs once at time zero. A bench with constant supplies now releases the
+       reset after the ready delay and the count.
    * - A freeze of the mapped cells in the flow (set_dont_touch) stopped repair_design with
        RSZ-3006.
      - The repair cannot put a buffer in front of a pin that may not be touched.

@@ -3,17 +3,20 @@ set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$root/build/flow
-flow_home=${FLOW_HOME:-/opt/orfs/flow}
+flow_home=${FLOW_HOME:?FLOW_HOME must name the OpenROAD-flow-scripts flow folder}
 cells=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 slow_lib=$cells/sg13g2_stdcell_slow_1p08V_125C.lib
 fast_lib=$cells/sg13g2_stdcell_fast_1p32V_m40C.lib
 typ_lib=$cells/sg13g2_stdcell_typ_1p20V_25C.lib
-for file in "$slow_lib" "$fast_lib" "$typ_lib" "$root/rtl/sentry_timer_mapped.v" "$flow_home/Makefile"; do
+# the port-budget procedures ship with the sign-off command, found from where it is installed
+signoff_sdc=$(dirname "$(dirname "$(readlink -f "$(command -v signoff)")")")/sdc.tcl
+for file in "$slow_lib" "$fast_lib" "$typ_lib" "$root/rtl/sentry_timer_mapped.v" "$flow_home/Makefile" "$signoff_sdc"; do
   [ -f "$file" ] || { echo "run_flow: $file not found" >&2; exit 1; }
 done
 
 rm -rf "$work"
 mkdir -p "$work"
+export SIGNOFF_SDC=$signoff_sdc
 
 # constraints
 cat >"$work/sentry_timer.sdc" <<'EOF'
@@ -30,7 +33,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # port budgets
-source /opt/signoff/sdc.tcl
+source $::env(SIGNOFF_SDC)
 set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -max 20 [get_ports long_hold]
 set_input_delay {*}$outside -min 0 [get_ports long_hold]

@@ -124,15 +124,6 @@ module sentry_model #(
         return (t_inf + q / overdrive) * (1.0 + delay_c1 * dt + delay_c2 * dt * dt) * (1.0 + delay_cv * (supply - vdda0));
     endfunction
 
-    // trips at the rail, for benches and the datasheet
-    function automatic real fall_trip(input logic low_range, input real supply, input real celsius);
-        return (reference(supply, celsius) + offset(vos_fall0, supply, celsius)) / (low_range ? k_fall_l : k_fall_h);
-    endfunction
-
-    function automatic real rise_trip(input logic low_range, input real supply, input real celsius);
-        return (reference(supply, celsius) + offset(vos_rise0, supply, celsius)) / (low_range ? k_rise_l : k_rise_h);
-    endfunction
-
     function automatic real seconds();
         return $realtime * 1e-9;
     endfunction
@@ -149,13 +140,15 @@ module sentry_model #(
     logic ready = 1'b0;
     real  ready_at = 0.0;
 
-    always @(vdda) begin
+    // evaluated once at time zero as well, for a bench whose vdda starts at its level
+    always begin
         if (!vdda_good && vdda >= vdda_good_rise) begin
             vdda_good = 1'b1;
             ready_at = seconds() + ready_after_good;
         end else if (vdda_good && vdda < vdda_good_fall) begin
             vdda_good = 1'b0;
         end
+        @(vdda);
     end
 
     always @(negedge pd) begin
