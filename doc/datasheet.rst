@@ -113,7 +113,7 @@ Electrical characteristics
 --------------------------
 
 Every figure in this table comes from the final sign-off run (`.ci/run` on a fresh clone of commit
-e920a00, `signoff run` on signoff/sentry.toml and signoff/sentry_bgr_core.toml, both SIGNOFF PASS)
+898e777, `signoff run` on signoff/sentry.toml and signoff/sentry_bgr_core.toml, both SIGNOFF PASS)
 unless its note names another run. The model bench's block runs are part of that run. Min and max are taken over the four corners tt (3.3 V, 27 C), ss_hot (2.7 V,
 125 C), ss_cold (2.7 V, -40 C) and ff_cold (3.6 V, -40 C), with resistors, capacitors and bipolars
 at wcs for the slow and bcs for the fast corners. Typ is tt. The circuit column says what was

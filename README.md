@@ -53,7 +53,7 @@ bench that includes the core simulates its extracted netlist.
 
 ## Results
 
-The figures below come from `make test` run by `.ci/run` on a fresh clone of commit e920a00 with an
+The figures below come from `make test` run by `.ci/run` on a fresh clone of commit 898e777 with an
 empty HOME (`signoff run` on signoff/sentry.toml, then on signoff/sentry_bgr_core.toml). Both
 configurations end with SIGNOFF PASS. Every block is simulated as its schematic, with junction
 areas and estimated wire loads, except the bandgap core, which is its extracted layout in every
@@ -190,26 +190,26 @@ ready edge.
 
 | bench | simulated circuit | timer | wall time at tt |
 |---|---|---|---|
-| function | monitor, release, brown-outs on both ranges, VDDA dip, pd | co-simulated | 196 s |
-| trip | analog path from bias to level shifter, rail swept on both ranges | none | 29 s |
-| step | monitor, 100 ns rail steps on both ranges | co-simulated | 114 s |
-| startup | monitor, 10 us VDDA ramp at 2.7 V | co-simulated | 86 s |
+| function | monitor, release, brown-outs on both ranges, VDDA dip, pd | co-simulated | 209 s |
+| trip | analog path from bias to level shifter, rail swept on both ranges | none | 33 s |
+| step | monitor, 100 ns rail steps on both ranges | co-simulated | 112 s |
+| startup | monitor, 10 us VDDA ramp at 2.7 V | co-simulated | 84 s |
 | loop | bias, amplifier, core and reference string, loop broken at the inputs | none | under 5 s |
-| iq | monitor, running and powered down | co-simulated | 147 s |
-| drift | analog path from bias to level shifter, over temperature | none | 53 s |
-| slow_ramp | monitor, VDDA ramps of 30 and 200 us | co-simulated | 420 s |
-| vdda_droop | monitor, VDDA 3.6 to 2.7 V in 30 us and back on each range | co-simulated | 249 s |
-| vdda_held | monitor, VDDA held at 1.0, 1.5 and 2.0 V, then a dip to 1.2 V | co-simulated | 248 s |
-| range_change | monitor, range_l changed at 1.2 and 0.9 V | co-simulated | 103 s |
-| aon_rise | monitor, VDD_AON rising last | transistors | 187 s |
-| aon_return | monitor, VDD_AON dropping to 0 V and returning | transistors | 372 s |
-| aon_dip | monitor, VDD_AON dipping to 0.5 V for 1 us | transistors | 361 s |
-| dip_200ns to dip_1us | monitor, range H rail dips to 0.95 V | transistors | 287 to 355 s |
-| model | bandgap, reference string, ready detector, rail string and comparator alone, then the analog path's falling trips, and the model in Icarus | none | 88 s (three processes) |
+| iq | monitor, running and powered down | co-simulated | 137 s |
+| drift | analog path from bias to level shifter, over temperature | none | 47 s |
+| slow_ramp | monitor, VDDA ramps of 30 and 200 us | co-simulated | 413 s |
+| vdda_droop | monitor, VDDA 3.6 to 2.7 V in 30 us and back on each range | co-simulated | 245 s |
+| vdda_held | monitor, VDDA held at 1.0, 1.5 and 2.0 V, then a dip to 1.2 V | co-simulated | 224 s |
+| range_change | monitor, range_l changed at 1.2 and 0.9 V | co-simulated | 99 s |
+| aon_rise | monitor, VDD_AON rising last | transistors | 179 s |
+| aon_return | monitor, VDD_AON dropping to 0 V and returning | transistors | 334 s |
+| aon_dip | monitor, VDD_AON dipping to 0.5 V for 1 us | transistors | 338 s |
+| dip_200ns to dip_1us | monitor, range H rail dips to 0.95 V | transistors | 257 to 328 s |
+| model | bandgap, reference string, ready detector, rail string and comparator alone, then the analog path's falling trips, and the model in Icarus | none | 79 s (three processes) |
 | logic | model and timer RTL, and the mapped gates with the kit's cell models, in Icarus | RTL and gates | under 1 s |
-| flow | the timer through OpenROAD-flow-scripts, ihp-sg13g2, from the committed netlist | routed | 50 s (two threads) |
+| flow | the timer through OpenROAD-flow-scripts, ihp-sg13g2, from the committed netlist | routed | 48 s (two threads) |
 | bgr_core | extracted core with the amplifier inputs as load, branch balance | none | under 10 s |
 
 The wall times are those of single-thread runs in the CI run named under Results, with eight
-runs sharing eight cores. That run took 23.8 minutes of wall time, of which the monitor's spec
-check took 21.8 minutes and its planted faults 1.7 minutes.
+runs sharing eight cores. That run took 22.8 minutes of wall time, of which the monitor's spec
+check took 20.9 minutes and its planted faults 1.7 minutes.
