@@ -5,7 +5,7 @@ CORE_CONFIG := signoff/sentry_bgr_core.toml
 CORNERS := tt ss_hot ss_cold ff_cold
 CORNER ?= tt
 
-.PHONY: all test sim trip mc crossings function-cells timer timer-netlist model layout layout-image core-netlist drc lvs pex corner-name signoff-run
+.PHONY: all test sim trip mc trim-mc crossings function-cells timer timer-netlist model layout layout-image core-netlist drc lvs pex corner-name signoff-run reference-divider
 
 all: timer
 
@@ -21,11 +21,15 @@ corner-name:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	*) echo "error: unknown corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
 
-sim: corner-name timer-netlist
+# the reference string with its trim taps, typed out by its generator
+reference-divider:
+	python3 analog/gen_ref_divider.py
+
+sim: corner-name timer-netlist core-netlist
 	$(SIGNOFF) sim $(CONFIG) function --corner $(CORNER)
 
-trip: corner-name
-	$(SIGNOFF) sim $(CONFIG) trip --corner $(CORNER)
+trip: corner-name core-netlist
+	$(SIGNOFF) sim $(CONFIG) trip --corner $(CORNER) --samples 0
 
 # function sequence with the timer on transistors and the core extracted at tt, outside the sign-off run
 function-cells: core-netlist
@@ -33,9 +37,13 @@ function-cells: core-netlist
 
 # whole mismatch at tt over fixed seeds 1 to SAMPLES, then the npn pair alone
 SAMPLES ?= 30
-mc:
+mc: core-netlist
 	$(SIGNOFF) sim $(CONFIG) trip --corner tt --samples $(SAMPLES) --out build/mc
 	sh benches/mc_npn.sh $(SAMPLES)
+
+# trim search over fixed seeds at tt, trimmed at 27 C and measured at -40 and 125 C
+trim-mc: core-netlist
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples $(SAMPLES) --at temp=-40,125 --out build/trim_mc
 
 # each block's shortest bench at the corner crossings, outside CI
 crossings: core-netlist
@@ -67,10 +75,12 @@ signoff-run:
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
-test: timer-netlist core-netlist
+test: timer-netlist reference-divider core-netlist
 	python3 -m unittest discover -s tests -p 'test_*.py'
 	@if git rev-parse --git-dir >/dev/null 2>&1; then \
 	  git diff --exit-code --stat rtl/sentry_timer.spice rtl/sentry_timer_mapped.v || \
 	  { echo "error: the committed timer netlists differ from the ones just generated" >&2; exit 1; }; \
+	  git diff --exit-code --stat analog/sentry_ref_divider.sp || \
+	  { echo "error: the committed reference string differs from the one just generated" >&2; exit 1; }; \
 	fi
 	$(MAKE) signoff-run

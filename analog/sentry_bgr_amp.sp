@@ -1,40 +1,47 @@
 .subckt sentry_bgr_amp vdda vss pd vbp vbn vinm vinp vbg bgok
 
-* tail, four unit legs
+* tail, six unit legs
+* the loop needs the extra gm since the miller capacitor grew to 3.4 pF
 xtail1 tail vbp vdda vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 xtail2 tail vbp vdda vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 xtail3 tail vbp vdda vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 xtail4 tail vbp vdda vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xtail5 tail vbp vdda vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xtail6 tail vbp vdda vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 
 * input pair, 8 x 12u/5u a side for 0.3 mV sigma
-xm1_0 d1 vinp tail vdda sg13_hv_pmos w=12u l=5u as=4.8p ad=4.8p ps=24.8u pd=24.8u
-xm1_1 d1 vinp tail vdda sg13_hv_pmos w=12u l=5u as=4.8p ad=4.8p ps=24.8u pd=24.8u
-xm1_2 d1 vinp tail vdda sg13_hv_pmos w=12u l=5u as=4.8p ad=4.8p ps=24.8u pd=24.8u
-xm1_3 d1 vinp tail vdda sg13_hv_pmos w=12u l=5u as=4.8p ad=4.8p ps=24.8u pd=24.8u
-xm1_4 d1 vinp tail vdda sg13_hv_pmos w=12u l=5u as=4.8p ad=4.8p ps=24.8u pd=24.8u
-xm1_5 d1 vinp tail vdda sg13_hv_pmos w=12u l=5u as=4.8p ad=4.8p ps=24.8u pd=24.8u
-xm1_6 d1 vinp tail vdda sg13_hv_pmos w=12u l=5u as=4.8p ad=4.8p ps=24.8u pd=24.8u
-xm1_7 d1 vinp tail vdda sg13_hv_pmos w=12u l=5u as=4.8p ad=4.8p ps=24.8u pd=24.8u
-xm2_0 d2 vinm tail vdda sg13_hv_pmos w=12u l=5u as=4.8p ad=4.8p ps=24.8u pd=24.8u
-xm2_1 d2 vinm tail vdda sg13_hv_pmos w=12u l=5u as=4.8p ad=4.8p ps=24.8u pd=24.8u
-xm2_2 d2 vinm tail vdda sg13_hv_pmos w=12u l=5u as=4.8p ad=4.8p ps=24.8u pd=24.8u
-xm2_3 d2 vinm tail vdda sg13_hv_pmos w=12u l=5u as=4.8p ad=4.8p ps=24.8u pd=24.8u
-xm2_4 d2 vinm tail vdda sg13_hv_pmos w=12u l=5u as=4.8p ad=4.8p ps=24.8u pd=24.8u
-xm2_5 d2 vinm tail vdda sg13_hv_pmos w=12u l=5u as=4.8p ad=4.8p ps=24.8u pd=24.8u
-xm2_6 d2 vinm tail vdda sg13_hv_pmos w=12u l=5u as=4.8p ad=4.8p ps=24.8u pd=24.8u
-xm2_7 d2 vinm tail vdda sg13_hv_pmos w=12u l=5u as=4.8p ad=4.8p ps=24.8u pd=24.8u
+* the bodies sit on the tail in a well of their own. in weak inversion each side has about
+* 0.3 pF from gate to body, and a body on vdda put every fast vdda edge onto vx and vy.
+xm1_0 d1 vinp tail tail sg13_hv_pmos w=12u l=5u as=4.8p ad=4.8p ps=24.8u pd=24.8u
+xm1_1 d1 vinp tail tail sg13_hv_pmos w=12u l=5u as=4.8p ad=4.8p ps=24.8u pd=24.8u
+xm1_2 d1 vinp tail tail sg13_hv_pmos w=12u l=5u as=4.8p ad=4.8p ps=24.8u pd=24.8u
+xm1_3 d1 vinp tail tail sg13_hv_pmos w=12u l=5u as=4.8p ad=4.8p ps=24.8u pd=24.8u
+xm1_4 d1 vinp tail tail sg13_hv_pmos w=12u l=5u as=4.8p ad=4.8p ps=24.8u pd=24.8u
+xm1_5 d1 vinp tail tail sg13_hv_pmos w=12u l=5u as=4.8p ad=4.8p ps=24.8u pd=24.8u
+xm1_6 d1 vinp tail tail sg13_hv_pmos w=12u l=5u as=4.8p ad=4.8p ps=24.8u pd=24.8u
+xm1_7 d1 vinp tail tail sg13_hv_pmos w=12u l=5u as=4.8p ad=4.8p ps=24.8u pd=24.8u
+xm2_0 d2 vinm tail tail sg13_hv_pmos w=12u l=5u as=4.8p ad=4.8p ps=24.8u pd=24.8u
+xm2_1 d2 vinm tail tail sg13_hv_pmos w=12u l=5u as=4.8p ad=4.8p ps=24.8u pd=24.8u
+xm2_2 d2 vinm tail tail sg13_hv_pmos w=12u l=5u as=4.8p ad=4.8p ps=24.8u pd=24.8u
+xm2_3 d2 vinm tail tail sg13_hv_pmos w=12u l=5u as=4.8p ad=4.8p ps=24.8u pd=24.8u
+xm2_4 d2 vinm tail tail sg13_hv_pmos w=12u l=5u as=4.8p ad=4.8p ps=24.8u pd=24.8u
+xm2_5 d2 vinm tail tail sg13_hv_pmos w=12u l=5u as=4.8p ad=4.8p ps=24.8u pd=24.8u
+xm2_6 d2 vinm tail tail sg13_hv_pmos w=12u l=5u as=4.8p ad=4.8p ps=24.8u pd=24.8u
+xm2_7 d2 vinm tail tail sg13_hv_pmos w=12u l=5u as=4.8p ad=4.8p ps=24.8u pd=24.8u
 
-* long-channel mirrors, strong inversion keeps their offset share small
-xm3 d1 d1 vss vss sg13_hv_nmos w=2u l=60u as=0.8p ad=0.8p ps=4.8u pd=4.8u
-xm8 c7 d1 vss vss sg13_hv_nmos w=2u l=60u as=0.8p ad=0.8p ps=4.8u pd=4.8u
-xm4 d2 d2 vss vss sg13_hv_nmos w=2u l=60u as=0.8p ad=0.8p ps=4.8u pd=4.8u
-xm6 c1 d2 vss vss sg13_hv_nmos w=2u l=60u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+* long-channel mirrors
+* 12u wide, so d1 and d2 stay about 0.1 V below the tail at 125 C, where the pair's
+* threshold is lowest and its body no longer lifts the tail
+xm3 d1 d1 vss vss sg13_hv_nmos w=12u l=60u as=4.8p ad=4.8p ps=24.8u pd=24.8u
+xm8 c7 d1 vss vss sg13_hv_nmos w=12u l=60u as=4.8p ad=4.8p ps=24.8u pd=24.8u
+xm4 d2 d2 vss vss sg13_hv_nmos w=12u l=60u as=4.8p ad=4.8p ps=24.8u pd=24.8u
+xm6 c1 d2 vss vss sg13_hv_nmos w=12u l=60u as=4.8p ad=4.8p ps=24.8u pd=24.8u
 xm7 d7 d7 vdda vdda sg13_hv_pmos w=6u l=30u as=2.4p ad=2.4p ps=12.8u pd=12.8u
 xm5 n1 d7 vdda vdda sg13_hv_pmos w=6u l=30u as=2.4p ad=2.4p ps=12.8u pd=12.8u
 
 * nmos cascodes, both sides alike so that m6 and m8 see the same drain voltage
-xcas7 d7 vcas c7 vss sg13_hv_nmos w=4u l=2u as=1.6p ad=1.6p ps=8.8u pd=8.8u
-xcas1 n1 vcas c1 vss sg13_hv_nmos w=4u l=2u as=1.6p ad=1.6p ps=8.8u pd=8.8u
+xcas7 d7 vcas_filtered c7 vss sg13_hv_nmos w=4u l=2u as=1.6p ad=1.6p ps=8.8u pd=8.8u
+xcas1 n1 vcas_filtered c1 vss sg13_hv_nmos w=4u l=2u as=1.6p ad=1.6p ps=8.8u pd=8.8u
 
 * cascode bias, a unit leg into a replica of the cascode over a diode
 * the lower diode sets c1 at 0.72 V (ff, 125 C) to 0.82 V (ss, -40 C), above the 0.6 V that
@@ -43,14 +50,23 @@ xcbleg vcas vbp vdda vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 xcbtop vcas vcas cbm vss sg13_hv_nmos w=2u l=2u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 xcbbot cbm cbm vss vss sg13_hv_nmos w=1u l=6u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 
+* cascode gate filter, 5 Mohm and 1 pF
+* the leg current jumps by several per cent on a fast vdda edge, and c1 moved with vcas
+xcas_filter vcas vcas_filtered vss rhigh w=0.5u l=1700u
+xcas_hold vcas_filtered vss cap_cmim w=26e-6 l=26e-6
+
 * output stage
 xmo vbg n1 vdda vdda sg13_hv_pmos w=20u l=1u as=8.0p ad=8.0p ps=40.8u pd=40.8u
 
-* miller capacitor into the cascode source
-* n1 has to follow vdda to hold the output current. a capacitor from vbg to n1 then needs
-* the first stage to carry cc * dvdda/dt, which moved vref by 5 % on a 30 V/ms droop. c1
-* is held by the cascode and does not move with vdda.
-xcc vbg c1 cap_cmim w=36e-6 l=36e-6
+* miller capacitor into the cascode source, 3.4 pF
+* n1 follows vdda to hold the output current, so a capacitor on n1 would load the first
+* stage with every vdda slew. c1 is held by the cascode.
+xcc vbg c1 cap_cmim w=48e-6 l=48e-6
+
+* balance capacitor on the other cascode source, equal to the miller capacitor
+* c1 and c7 move together when the bias current moves, and equal loads let the mirror
+* cancel the two currents at n1
+xbalance c7 vss cap_cmim w=48e-6 l=48e-6
 
 * core-current sense, 1/10 copy of the output device
 * the copy is fed through a bias leg, so sns has no pull-up without bias current
@@ -58,10 +74,8 @@ xsb1 sb vbp vdda vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 xsb2 sb vbp vdda vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 xms sns n1 sb vdda sg13_hv_pmos w=2u l=1u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 * half-unit sink, release at 1.25 uA of output current by ratio (2 to 3 uA measured)
-* the release has no hysteresis. with 4:1 the bias current still fell back out of its 10 %
-* band at the release (20.4 us at ss_cold), and with a latching pull-up the core parked at
-* vbg = 0.63 V with vdda at 2.0 V. the flag toggles a few times at a hand-off below 2.2 V,
-* where the vdda-good term holds the reset.
+* the release has no hysteresis, and the flag toggles a few times at a hand-off below
+* 2.2 V, where the vdda-good term holds the reset
 xsk1 sns vbn sk vss sg13_hv_nmos w=1u l=4u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 xsk2 sk vbn vss vss sg13_hv_nmos w=1u l=4u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 
@@ -96,18 +110,24 @@ xinv4p bgok dlyb vdda vdda sg13_hv_pmos w=1u l=0.5u as=0.4p ad=0.4p ps=2.8u pd=2
 xinv4n bgok dlyb vss vss sg13_hv_nmos w=1u l=0.5u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 
 * bias present
-* bpok charges slowly on purpose and keeps the output off for 2 to 5 us after the bias
-* starts, so the pmos mirror has left cut-off and a fast vdda ramp has ended. bpok has no
-* keeper on purpose: it follows vdda down through xbpu, so a vdda dip that stopped the loop
-* reruns the clamp, start-up and bgok delay on the return. the price is a dip of vbg for
-* about 3 us when vdda jumps up by 0.9 V within 100 ns, which is too short for a release.
+* bpok charges slowly and keeps the output off for 2 to 5 us after the bias starts. it has
+* no keeper and follows vdda down through xbpu, so a vdda dip that stops the bias reruns
+* the clamp, start-up and bgok delay on the return.
 xbpu bpok vbp vdda vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 xbpd bpok pd vss vss sg13_hv_nmos w=1u l=0.5u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 xbpc bpok vss cap_cmim w=15e-6 l=15e-6
 
+* bpok buffer on vdda, threshold below half supply
+* a fast vdda rise leaves bpok behind, and read straight by the clamp it turned the output
+* device off. through the buffer it still reads as bias present.
+xbuf1p bpok_b bpok vdda vdda sg13_hv_pmos w=0.5u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xbuf1n bpok_b bpok vss vss sg13_hv_nmos w=1u l=1u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xbuf2p bpok_buffered bpok_b vdda vdda sg13_hv_pmos w=1u l=0.5u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xbuf2n bpok_buffered bpok_b vss vss sg13_hv_nmos w=1u l=0.5u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+
 * power-down
 * the output device is held off until the bias has charged bpok, also in power-down
-xpdo n1 bpok vdda vdda sg13_hv_pmos w=1u l=0.5u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xpdo n1 bpok_buffered vdda vdda sg13_hv_pmos w=1u l=0.5u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 xpdg vbg pd vss vss sg13_hv_nmos w=2u l=0.5u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 xpds sns pd vss vss sg13_hv_nmos w=1u l=0.5u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 .ends sentry_bgr_amp

@@ -15,11 +15,8 @@ xmn2d vbp vbn rs vss sg13_hv_nmos w=1u l=4u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 xrs rs vss vss rppd w=0.5e-6 l=640e-6
 
 * start-up
-* the long pull-up has its gate on vss. on vbn its channel coupled vdda slew into the bias
-* and moved the bias current by 5 % on a 30 V/ms droop.
-* the four sink legs must outrun the pull-up at ff, -40 C and 3.6 V, where it is strongest
-* against the bias: 1.5 times at l=100u. at l=50u st stayed at 1.4 V there. at l=200u the
-* hand-over came at a tenth of the final current at ss and the bias took 19.9 us to settle.
+* the pull-up has its gate on vss, because a gate on vbn coupled vdda slew into the bias.
+* the four sinks outrun it 1.5 times at ff, -40 C and 3.6 V, where it is strongest.
 xsu1 su1 pd vdda vdda sg13_hv_pmos w=0.45u l=1u as=0.18p ad=0.18p ps=1.7u pd=1.7u
 xsu2 st vss su1 vdda sg13_hv_pmos w=0.45u l=100u as=0.18p ad=0.18p ps=1.7u pd=1.7u
 xsd1 st vbn vss vss sg13_hv_nmos w=1u l=4u as=0.4p ad=0.4p ps=2.8u pd=2.8u

@@ -1,10 +1,10 @@
 * onerail-sentry brown-out monitor, top level
-.subckt sentry_monitor vdda vaon vss vrail range_l pd clk long_hold rst_n
+.subckt sentry_monitor vdda vaon vss vrail range_l pd trim4 trim3 trim2 trim1 trim0 clk long_hold rst_n
 
 * bias and reference
 xbias vdda vss pd pdb vbp vbn sentry_bias
 xbandgap vdda vss pd vbp vbn vbg bgok sentry_bandgap
-xrefdiv vbg vss pdb vref vrdy sentry_ref_divider
+xrefdiv vdda vss vbg pd pdb vbn trim4 trim3 trim2 trim1 trim0 vref vrdy sentry_ref_divider
 
 * rail sense
 xraildiv vdda vss vrail pdb range_l rail_ok vsense sentry_rail_divider

@@ -20,7 +20,7 @@ vinj inj 0 dc 0 ac 1
 cgndp vinp 0 1
 
 * reference string load
-xreference vbg 0 pdb vref vrdy sentry_ref_divider
+xreference vdda 0 vbg pd pdb vbn 0 0 0 0 0 vref vrdy sentry_ref_divider
 
 .include $ROOT/benches/bgr_guess.sp
 .nodeset v(vbg)=1.04 v(vinm)={vbe1} v(vinp)={vbe1} v(xamp.n1)={vdd-vsgo} v(xamp.c1)={vcasc}

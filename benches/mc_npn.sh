@@ -31,7 +31,7 @@ vdda vdda 0 pwl(0 0 10u 3.3)
 vpd pd 0 0
 xbias vdda 0 pd pdb vbp vbn sentry_bias
 xbandgap vdda 0 pd vbp vbn vbg bgok sentry_bandgap
-xreference vbg 0 pdb vref vrdy sentry_ref_divider
+xreference vdda 0 vbg pd pdb vbn 0 0 0 0 0 vref vrdy sentry_ref_divider
 
 * each sample starts up from a VDDA ramp, because the core also has a zero-current operating point
 .save v(vbg) v(bgok)

@@ -13,7 +13,15 @@ Rclk clk_src clk 50
 Vhold hold_src 0 0
 Rhold hold_src long_hold 1k
 
-xdut vdda vaon 0 vrail range_l pd clk long_hold rst_n sentry_monitor
+* trim pins left open as with blank fuses, so the pull-downs give code 00000. a bench that
+* loads a code drives trim0 to trim4 through resistors of its own.
+Ctrim4 trim4 0 20f
+Ctrim3 trim3 0 20f
+Ctrim2 trim2 0 20f
+Ctrim1 trim1 0 20f
+Ctrim0 trim0 0 20f
+
+xdut vdda vaon 0 vrail range_l pd trim4 trim3 trim2 trim1 trim0 clk long_hold rst_n sentry_monitor
 
 * reset load: one buffer and its wire
 xrst_load rst_buf rst_n vaon 0 sg13g2_buf_1

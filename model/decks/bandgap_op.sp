@@ -5,7 +5,7 @@ xbias vdda 0 pd pdb vbp vbn sentry_bias
 xamp vdda 0 pd vbp vbn vy vx vbg bgok sentry_bgr_amp
 xcore vbg vx vy 0 sentry_bgr_core
 cwire_vbg vbg 0 0.5p
-xreference vbg 0 pdb vref vrdy sentry_ref_divider
+xreference vdda 0 vbg pd pdb vbn 0 0 0 0 0 vref vrdy sentry_ref_divider
 
 .include $ROOT/benches/bgr_guess.sp
 .nodeset v(vbg)=1.04 v(xamp.n1)={vdd-vsgo} v(xamp.c1)={vcasc}

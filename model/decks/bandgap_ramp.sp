@@ -12,7 +12,7 @@ cpd pd 0 50f
 
 xbias vdda 0 pd pdb vbp vbn sentry_bias
 xbandgap vdda 0 pd vbp vbn vbg bgok sentry_bandgap
-xreference vbg 0 pdb vref vrdy sentry_ref_divider
+xreference vdda 0 vbg pd pdb vbn 0 0 0 0 0 vref vrdy sentry_ref_divider
 xready vdda 0 vaon pd vbp vbn vrdy bgok ready hold sentry_ready
 rhold vaon hold 100k
 

@@ -21,7 +21,7 @@ rrail rail_src vrail 10
 
 xbias vdda 0 pd pdb vbp vbn sentry_bias
 xbandgap vdda 0 pd vbp vbn vbg bgok sentry_bandgap
-xreference vbg 0 pdb vref vrdy sentry_ref_divider
+xreference vdda 0 vbg pd pdb vbn 0 0 0 0 0 vref vrdy sentry_ref_divider
 xrail vdda 0 vrail pdb range_l rail_ok vsense sentry_rail_divider
 xcomparator vdda 0 pd vbp vbn vsense vref rail_ok sentry_comparator
 xshifter vdda vaon 0 rail_ok brown sentry_level_shifter
