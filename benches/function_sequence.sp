@@ -11,8 +11,6 @@ Vrail rail_src 0 pwl(0 1.2 40u 1.2 40.1u 0.95 64u 0.95 64.1u 1.2 83u 1.2 84u 0.9
 Vrange range_src 0 pwl(0 0 82u 0 82.05u {vdd})
 Vpd pd_src 0 pwl(0 0 97u 0 97.05u {vdd} 100u {vdd} 100.05u 0)
 
-* 10 MHz always-on clock
-Vclk clk_src 0 pulse(0 {vdd_aon} 50n 1n 1n 49n 100n)
 
 .save v(aon_src) v(rst_n) v(vrail) v(xdut.vref) v(xdut.brown) v(xdut.unready)
 

@@ -12,7 +12,6 @@ Vrange range_src 0 0
 * power-down from 60 us
 Vpd pd_src 0 pwl(0 0 60u 0 60.05u {vdd})
 
-Vclk clk_src 0 pulse(0 {vdd_aon} 50n 1n 1n 49n 100n)
 
 .save v(aon_src) v(rst_n) i(vdda)
 

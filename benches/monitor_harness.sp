@@ -1,5 +1,6 @@
 * whole-monitor harness: source impedances, the monitor, the hold pin and the reset load
-* each bench defines the drives vdda_src, aon_src, rail_src, range_src, pd_src and clk_src
+* each bench defines the drives vdda_src, aon_src, rail_src, range_src and pd_src, and the
+* timer's include brings the clock drive
 Rdda vdda_src vdda 1
 Raon aon_src vaon 1
 Rrail rail_src vrail 1
@@ -8,8 +9,7 @@ Rrail rail_src vrail 1
 Rrange range_src range_l 1k
 Rpd pd_src pd 1k
 
-* always-on clock and hold select
-Rclk clk_src clk 50
+* hold select
 Vhold hold_src 0 0
 Rhold hold_src long_hold 1k
 

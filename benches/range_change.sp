@@ -12,7 +12,6 @@ Vaon aon_src 0 {vdd_aon}
 Vrail rail_src 0 pwl(0 1.2 44u 1.2 45u 0.9 62u 0.9 63u 1.2)
 Vrange range_src 0 pwl(0 0 40u 0 40.05u {vdd} 50u {vdd} 50.05u 0 53u 0 53.05u {vdd} 66u {vdd} 66.05u 0)
 Vpd pd_src 0 0
-Vclk clk_src 0 pulse(0 {vdd_aon} 50n 1n 1n 49n 100n)
 
 .save v(aon_src) v(rst_n) v(xdut.brown)
 

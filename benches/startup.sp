@@ -11,7 +11,6 @@ Vrail rail_src 0 1.2
 Vrange range_src 0 0
 Vpd pd_src 0 0
 
-Vclk clk_src 0 pulse(0 {vdd_aon} 50n 1n 1n 49n 100n)
 
 * bias probe: one unit NMOS mirror leg on vbn, a single gate of load
 Vprobe vdda probe_top 0

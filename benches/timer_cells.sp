@@ -3,3 +3,6 @@
 * every node that the spice options add, a clock edge can leave a NaN in the Newton solution,
 * which ngspice carries into every retry until it stops with 'timestep too small'. 50 ns failed.
 .include $ROOT/rtl/sentry_timer.spice
+
+* the bench's clock source drives the clock pin through 50 ohm
+Rclk clk_src clk 50

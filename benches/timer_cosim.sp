@@ -5,12 +5,19 @@
 .model timer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/timer/sentry_timer.vvp"]
 
 * input pins of the mapped cells
-Cpin_clk clk vss 3f
 Cpin_hold long_hold vss 3f
 Cpin_brown brown vss 6f
 Cpin_unready unready vss 6f
 
-ain [clk long_hold brown unready] [clk_d hold_d brown_d unready_d] timer_in
-alogic [clk_d hold_d brown_d unready_d] [rst_n_d] timer_logic
+ain [long_hold brown unready] [hold_d brown_d unready_d] timer_in
+alogic [clk hold_d brown_d unready_d] [rst_n_d] timer_logic
 aout [rst_n_d] [rst_n] timer_out
 .ends sentry_timer
+
+* 10 MHz always-on clock, made in the digital domain
+* with the timer in icarus the clock reaches no analog node. a clock source in ngspice set
+* breakpoints that more than tripled the time points of every run.
+.model clock_10mhz d_osc cntl_array=[0 1] freq_array=[10e6 10e6] duty_cycle=0.5 init_phase=0
++ rise_delay=1n fall_delay=1n
+Vclock_control clock_control 0 0
+aclock clock_control clk clock_10mhz

@@ -16,7 +16,6 @@ Vrail rail_src 0 pwl(0 1.0584 97u 1.0584 97.5u 0.7938 162u 0.7938 162.1u 0.9)
 * range L selected at 98.5 us at VDDA level
 Brange range_src 0 v = v(vdda_src) * min(max((time - 98.5e-6) / 50e-9, 0), 1)
 Vpd pd_src 0 0
-Vclk clk_src 0 pulse(0 {vdd_aon} 50n 1n 1n 49n 100n)
 
 .save v(aon_src) v(rst_n) v(vrail) v(xdut.brown)
 

@@ -12,7 +12,6 @@ Vaon aon_src 0 {vdd_aon}
 Vrail rail_src 0 1.2
 Vrange range_src 0 0
 Vpd pd_src 0 0
-Vclk clk_src 0 pulse(0 {vdd_aon} 50n 1n 1n 49n 100n)
 
 .save v(aon_src) v(rst_n) v(xdut.vref)
 

@@ -21,6 +21,7 @@ module logic_tb;
     real  vref;
     logic range_l = 1'b0;
     logic pd = 1'b0;
+    logic [4:0] trim = 5'b00000;
     logic clk = 1'b0;
     logic long_hold = 1'b0;
     logic brown;
@@ -192,6 +193,7 @@ module logic_tb;
         int rises;
         int asserted;
         bit held;
+        real untrimmed;
 
         // power-up, range H
         #1;
@@ -254,6 +256,31 @@ module logic_tb;
         vdda_ramp(VDDA, 5000.0);
         #1000;
         expect_undisturbed(seen);
+
+        // trim code changes with the rail good
+        case_name = "trim codes, released";
+        seen = drops;
+        rises = brown_rises;
+        untrimmed = vref;
+        trim = 5'b01111;
+        #5000;
+        check(vref > 1.03 * untrimmed, "vref raised by code 01111");
+        trim = 5'b10000;
+        #5000;
+        check(vref < 0.97 * untrimmed, "vref lowered by code 10000");
+        trim = 5'b00000;
+        #5000;
+        check(brown_rises == rises, "brown stays low");
+        expect_undisturbed(seen);
+
+        case_name = "trim codes, counting";
+        start_count();
+        rises = brown_rises;
+        trim = 5'b10000;
+        repeat (10) @(posedge clk);
+        trim = 5'b00000;
+        expect_release(count_limit());
+        check(brown_rises == rises, "brown stays low");
 
         // power-down, both hold lengths
         for (int hold = 0; hold < 2; hold++) begin

@@ -115,3 +115,35 @@ def longest(delays):
     if not delays or any(not math.isfinite(value) for value in delays):
         raise MeasureError("no delay, or one that is not a number")
     return max(delays)
+
+
+def tap_step(ratio_low, ratio_untrimmed, ratio_high, codes=31):
+    """Relative change of the reference tap for one code step, from its ratios at the lowest
+    code, at code 0 and at the highest code, which lie codes steps apart."""
+    ratios = (ratio_low, ratio_untrimmed, ratio_high)
+    if any(not math.isfinite(ratio) for ratio in ratios):
+        raise MeasureError(f"tap ratios {ratios} are not all numbers")
+    if not 0 < ratio_low < ratio_untrimmed < ratio_high:
+        raise MeasureError(f"tap ratios {ratios} do not rise with the code")
+    return (ratio_high - ratio_low) / (codes * ratio_untrimmed)
+
+
+def worst_difference(model, transistors):
+    """Largest distance between the model's and the transistors' values of the same keys."""
+    if not model or set(model) != set(transistors):
+        raise MeasureError(f"the model has {sorted(model)} and the transistors {sorted(transistors)}")
+    values = [*model.values(), *transistors.values()]
+    if any(not math.isfinite(value) for value in values):
+        raise MeasureError("a value is not a number")
+    return max(abs(model[key] - transistors[key]) for key in model)
+
+
+def falling_trip(times, rail, output, level, start, low, high):
+    """Rail level at the first falling edge of output after start. The output must be high at
+    start, and the level must lie inside the swept window (low to high)."""
+    if value_at(times, output, start) < level:
+        raise MeasureError(f"the comparator output is low at {start * 1e6:.2f} us, where its window starts")
+    trip = value_at(times, rail, crossing(times, output, level, "fall", start=start))
+    if not low <= trip <= high:
+        raise MeasureError(f"trip at {trip:.4f} V, outside its window of {low:.4f} to {high:.4f} V")
+    return trip

@@ -1,5 +1,6 @@
 """Model bench: block runs at one corner, the model's parameters, the model's trips in Icarus,
-and a falling-trip sweep of the transistor path to compare them with."""
+and a falling-trip sweep of the transistor path to compare them with, untrimmed and at the two
+ends of the trim range."""
 
 import os
 import re
@@ -8,7 +9,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from measure import MeasureError, crossing, delay_fit, longest, quadratic, read_printed, read_table, value_at
+from measure import (MeasureError, crossing, delay_fit, falling_trip, longest, quadratic, read_printed, read_table,
+                     tap_step, value_at, worst_difference)
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "model" / "decks"
@@ -128,6 +130,12 @@ def rail(corner):
     return read_printed(log, ["k_fall_h", "k_rise_h", "k_fall_l", "k_rise_l"])
 
 
+def trim_taps(corner):
+    log = simulate(corner, "ref_trim", "ref_trim.sp", corner.temp, corner.vdd)
+    ratios = read_printed(log, ["ratio_m16", "ratio_0", "ratio_p15"])
+    return {"trim_step": tap_step(ratios["ratio_m16"], ratios["ratio_0"], ratios["ratio_p15"])}
+
+
 def comparator_run(corner, celsius, supply, vref):
     """Thresholds (vinp - vinm at the output's edges on the slow ramps) and the step delays."""
     name = f"comparator_{celsius:g}_{supply:g}"
@@ -188,14 +196,17 @@ def comparator(corner, vrefs):
 
 
 def transistor_falls(corner):
-    """Falling trips of the analog path: a wide pass at 15 mV/us, where the comparator reads up to
-    10 mV late, then a 22 mV window at 1 mV/us from a settled start."""
-    windows = {"H_HI": 1.155, "H_LO": 1.0, "L_HI": 0.87, "L_LO": 0.75, "SLOW": 15e3, "HOLD": 0}
+    """Falling trips of the analog path, range H and L at code 00000, then range H at codes 01111
+    and 10000: a wide pass at 15 mV/us, where the comparator reads up to 10 mV late, then a
+    window at 1 mV/us from a settled start."""
+    windows = {"H_HI": 1.155, "H_LO": 1.0, "L_HI": 0.87, "L_LO": 0.75, "P_HI": 1.19, "P_LO": 1.06,
+               "M_HI": 1.11, "M_LO": 0.98, "SLOW": 15e3, "HOLD": 0}
     for number in (1, 2):
         fills = {key: f"{value:.6g}" for key, value in windows.items()}
         simulate(corner, f"fall_{number}", "fall.sp", corner.temp, corner.vdd, fills)
         (corner.work / "fall.txt").rename(corner.work / f"fall_{number}.txt")
-        wave = read_table(corner.work / f"fall_{number}.txt", ["v(vdda)", "v(vrail)", "v(rail_ok)", "v(range_l)", "v(vref)"])
+        wave = read_table(corner.work / f"fall_{number}.txt", ["v(vdda)", "v(vrail)", "v(rail_ok)", "v(range_l)",
+                                                               "v(vref)", "v(trim4)", "v(trim0)"])
         times, rail_v, out = wave["time"], wave["v(vrail)"], wave["v(rail_ok)"]
         half = 0.5 * corner.vdd
 
@@ -203,13 +214,22 @@ def transistor_falls(corner):
         drift = value_at(times, wave["v(vref)"], 39.9e-6) - value_at(times, wave["v(vref)"], 34.9e-6)
         if abs(drift) > 0.002 * value_at(times, wave["v(vref)"], 39.9e-6):
             raise MeasureError(f"the reference moves by {drift * 1e3:.2f} mV before the sweep")
+
+        # window starts, after the hold at the top of each range H window
         h_start = crossing(times, rail_v, windows["H_HI"] - 1e-4, "fall", start=40e-6)
-        fall_h = value_at(times, rail_v, crossing(times, out, half, "fall", start=h_start))
         l_start = crossing(times, wave["v(range_l)"], half, "rise")
-        fall_l = value_at(times, rail_v, crossing(times, out, half, "fall", start=l_start))
-        windows = {"H_HI": fall_h + 20e-3, "H_LO": fall_h - 2e-3, "L_HI": fall_l + 20e-3, "L_LO": fall_l - 2e-3,
-                   "SLOW": 1e3, "HOLD": 15e-6}
-    return fall_h, fall_l
+        p_code = crossing(times, wave["v(trim0)"], half, "rise")
+        p_start = crossing(times, rail_v, windows["P_HI"] - 1e-4, "fall", start=p_code)
+        m_code = crossing(times, wave["v(trim4)"], half, "rise")
+        m_start = crossing(times, rail_v, windows["M_HI"] - 1e-4, "fall", start=m_code)
+        falls = {}
+        for window, start in (("H", h_start), ("L", l_start), ("P", p_start), ("M", m_start)):
+            falls[window] = falling_trip(times, rail_v, out, half, start, windows[f"{window}_LO"], windows[f"{window}_HI"])
+        windows = {"SLOW": 1e3, "HOLD": 15e-6}
+        for window, trip in falls.items():
+            windows[f"{window}_HI"] = trip + 20e-3
+            windows[f"{window}_LO"] = trip - 2e-3
+    return falls
 
 
 def model_run(corner, parameters):
@@ -228,7 +248,8 @@ def model_run(corner, parameters):
     (corner.work / "model.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or re.search(r"(?i)fatal|error", run.stdout + run.stderr):
         raise MeasureError(f"the model run failed; see {corner.work / 'model.log'}")
-    names = ["fall_h_v", "rise_h_v", "fall_l_v", "rise_l_v", "delay_h_us", "delay_l_us", "ready_us"]
+    names = ["fall_h_v", "rise_h_v", "fall_l_v", "rise_l_v", "delay_h_us", "delay_l_us", "ready_us",
+             "trim_p15_fall_h_v", "trim_m16_fall_h_v"]
     return read_printed(run.stdout, names)
 
 
@@ -243,12 +264,16 @@ def main():
         try:
             reference, vrefs = bandgap(corner)
             taps = rail(corner)
+            trim = trim_taps(corner)
             comparator_parameters, comparator_facts = comparator(corner, vrefs)
             ready_parameters, ready_facts = ramp.result()
-            parameters = {"temp0": corner.temp, "vdda0": corner.vdd, **reference, **taps, **comparator_parameters,
-                          **ready_parameters}
+            parameters = {"temp0": corner.temp, "vdda0": corner.vdd, **reference, **taps, **trim,
+                          **comparator_parameters, **ready_parameters}
             model = model_run(corner, parameters)
-            fall_h, fall_l = sweep.result()
+            falls = sweep.result()
+            fall_h, fall_l = falls["H"], falls["L"]
+            trim_err = worst_difference({15: model["trim_p15_fall_h_v"], -16: model["trim_m16_fall_h_v"]},
+                                        {15: falls["P"], -16: falls["M"]})
         except (MeasureError, subprocess.TimeoutExpired) as error:
             ramp.cancel()
             sweep.cancel()
@@ -256,6 +281,8 @@ def main():
 
     rows = [("range H falling trip", "V", model["fall_h_v"], fall_h),
             ("range L falling trip", "V", model["fall_l_v"], fall_l),
+            ("range H falling trip, code 01111", "V", model["trim_p15_fall_h_v"], falls["P"]),
+            ("range H falling trip, code 10000", "V", model["trim_m16_fall_h_v"], falls["M"]),
             ("range H rising trip", "V", model["rise_h_v"], None),
             ("range L rising trip", "V", model["rise_l_v"], None),
             ("range H comparator delay, 1.2 to 0.95 V", "us", model["delay_h_us"], None),
@@ -272,6 +299,10 @@ def main():
                "hyst_l_mv": (model["rise_l_v"] - model["fall_l_v"]) * 1e3,
                "delay_h_us": model["delay_h_us"], "delay_l_us": model["delay_l_us"],
                "transistor_fall_h_v": fall_h, "transistor_fall_l_v": fall_l,
+               "trim_err_mv": trim_err * 1e3,
+               "trim_p15_fall_h_v": model["trim_p15_fall_h_v"], "trim_m16_fall_h_v": model["trim_m16_fall_h_v"],
+               "transistor_trim_p15_fall_h_v": falls["P"], "transistor_trim_m16_fall_h_v": falls["M"],
+               "trim_step_pct": parameters["trim_step"] * 100,
                "vref0_v": parameters["vref0"], **ready_facts, **comparator_facts}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

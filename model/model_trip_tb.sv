@@ -11,6 +11,7 @@ module model_trip_tb #(
     real  supply;
     logic range_l = 1'b0;
     logic pd = 1'b0;
+    logic [4:0] trim = 5'b00000;
     logic clk = 1'b0;
     logic long_hold = 1'b0;
     logic brown;
@@ -54,7 +55,7 @@ module model_trip_tb #(
         delay = ($realtime - crossed) * 1e-3;
     endtask
 
-    real fall_h, rise_h, fall_l, rise_l, delay_h, delay_l, ready_us;
+    real fall_h, rise_h, fall_l, rise_l, delay_h, delay_l, ready_us, trim_p15, trim_m16;
 
     initial begin
         if (!$value$plusargs("temp=%f", temp_c)) $fatal(1, "no +temp");
@@ -89,6 +90,19 @@ module model_trip_tb #(
         range_l = 1'b1;
         step_delay(0.9, 0.70, fall_l, delay_l);
 
+        // range H at both ends of the trim, each code loaded with the rail good
+        range_l = 1'b0;
+        vrail = 1.2;
+        #5000;
+        trim = 5'b01111;
+        #5000;
+        sweep(1.0, -1e-6, trim_p15);
+        vrail = 1.2;
+        #5000;
+        trim = 5'b10000;
+        #5000;
+        sweep(0.9, -1e-6, trim_m16);
+
         $display("fall_h_v = %.6f", fall_h);
         $display("rise_h_v = %.6f", rise_h);
         $display("fall_l_v = %.6f", fall_l);
@@ -96,6 +110,8 @@ module model_trip_tb #(
         $display("delay_h_us = %.4f", delay_h);
         $display("delay_l_us = %.4f", delay_l);
         $display("ready_us = %.3f", ready_us);
+        $display("trim_p15_fall_h_v = %.6f", trim_p15);
+        $display("trim_m16_fall_h_v = %.6f", trim_m16);
         $finish;
     end
 

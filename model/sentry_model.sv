@@ -10,6 +10,7 @@ module sentry_model #(
     input  real  temp_c,
     input  logic range_l,
     input  logic pd,
+    input  logic [4:0] trim,
     input  logic clk,
     input  logic long_hold,
     output logic brown,
@@ -22,11 +23,13 @@ module sentry_model #(
     real temp0 = 27.0;
     real vdda0 = 3.3;
 
-    // bandgap and reference string: vref = vref0 (1 + a1 dT + a2 dT^2) + psrr (vdda - vdda0)
+    // bandgap and reference string:
+    // vref = (vref0 (1 + a1 dT + a2 dT^2) + psrr (vdda - vdda0)) (1 + trim_step code)
     real vref0 = 0.600;
     real vref_a1 = 0.0;
     real vref_a2 = 0.0;
     real vref_psrr = 0.0;
+    real trim_step = 0.0025;
 
     // rail string, vsense over vrail for each selected tap
     real k_fall_h = 0.5556;
@@ -78,6 +81,7 @@ module sentry_model #(
                     else if (name == "vref_a1") vref_a1 = value;
                     else if (name == "vref_a2") vref_a2 = value;
                     else if (name == "vref_psrr") vref_psrr = value;
+                    else if (name == "trim_step") trim_step = value;
                     else if (name == "k_fall_h") k_fall_h = value;
                     else if (name == "k_rise_h") k_rise_h = value;
                     else if (name == "k_fall_l") k_fall_l = value;
@@ -104,7 +108,7 @@ module sentry_model #(
                 end
             end
             $fclose(handle);
-            if (loaded != 26) $fatal(1, "sentry_model: %0d parameters in %s, not 26", loaded, PARAMETERS);
+            if (loaded != 27) $fatal(1, "sentry_model: %0d parameters in %s, not 27", loaded, PARAMETERS);
         end
     end
 
@@ -112,6 +116,10 @@ module sentry_model #(
     function automatic real reference(input real supply, input real celsius);
         real dt = celsius - temp0;
         return vref0 * (1.0 + vref_a1 * dt + vref_a2 * dt * dt) + vref_psrr * (supply - vdda0);
+    endfunction
+
+    function automatic real trimmed(input real supply, input real celsius, input logic signed [4:0] code);
+        return reference(supply, celsius) * (1.0 + trim_step * code);
     endfunction
 
     function automatic real offset(input real base, input real supply, input real celsius);
@@ -168,7 +176,7 @@ module sentry_model #(
         end
     end
 
-    assign vref = (vdda_good && !pd) ? reference(vdda, temp_c) : 0.0;
+    assign vref = (vdda_good && !pd) ? trimmed(vdda, temp_c, trim) : 0.0;
 
     // comparator with the hysteresis tap
     // the rail tap follows rail_ok. a decision that stands is taken after the delay for the
@@ -186,10 +194,10 @@ module sentry_model #(
             @(vdda_good or pd);
         end else begin
             vsense = vrail * (rail_ok ? (range_l ? k_fall_l : k_fall_h) : (range_l ? k_rise_l : k_rise_h));
-            threshold = reference(vdda, temp_c) + offset(rail_ok ? vos_fall0 : vos_rise0, vdda, temp_c);
+            threshold = trimmed(vdda, temp_c, trim) + offset(rail_ok ? vos_fall0 : vos_rise0, vdda, temp_c);
             if (rail_ok ? vsense >= threshold : vsense <= threshold) begin
                 decided_at = -1.0;
-                @(vrail or vdda or vdda_good or temp_c or range_l or pd);
+                @(vrail or vdda or vdda_good or temp_c or range_l or trim or pd);
             end else begin
                 if (decided_at < 0.0) decided_at = seconds();
                 event_at = decided_at + (rail_ok
@@ -201,7 +209,7 @@ module sentry_model #(
                 end else begin
                     fork
                         #(remaining_ns(event_at));
-                        @(vrail or vdda or vdda_good or temp_c or range_l or pd);
+                        @(vrail or vdda or vdda_good or temp_c or range_l or trim or pd);
                     join_any
                     disable fork;
                 end

@@ -5,7 +5,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
-from measure import MeasureError, crossing, delay_fit, longest, quadratic, read_printed, read_table, value_at  # noqa: E402
+from measure import (MeasureError, crossing, delay_fit, falling_trip, longest, quadratic, read_printed,  # noqa: E402
+                     read_table, tap_step, value_at, worst_difference)
 
 
 def triangle():
@@ -90,6 +91,64 @@ class Fits(unittest.TestCase):
             longest([])
         with self.assertRaises(MeasureError):
             longest([1e-6, float("nan")])
+
+
+class Trim(unittest.TestCase):
+    def test_tap_step_known(self):
+        # taps of 0.25 % of the untrimmed ratio, codes -16, 0 and 15
+        low, untrimmed, high = (0.5756 * (1 + 0.0025 * code) for code in (-16, 0, 15))
+        self.assertAlmostEqual(tap_step(low, untrimmed, high) / 0.0025, 1.0, places=9)
+
+    def test_tap_step_refuses_swapped_or_garbled_ratios(self):
+        with self.assertRaises(MeasureError):
+            tap_step(0.5900, 0.5756, 0.5526)
+        with self.assertRaises(MeasureError):
+            tap_step(0.5526, 0.5950, 0.5900)
+        with self.assertRaises(MeasureError):
+            tap_step(0.5526, float("nan"), 0.5900)
+        with self.assertRaises(MeasureError):
+            tap_step(-0.5526, 0.0, 0.5900)
+
+    def test_worst_difference_in_both_orders(self):
+        model = {15: 1.1205, -16: 1.0370}
+        self.assertAlmostEqual(worst_difference(model, {15: 1.1200, -16: 1.0368}), 0.5e-3, places=12)
+        self.assertAlmostEqual(worst_difference(model, {15: 1.1203, -16: 1.0361}), 0.9e-3, places=12)
+        self.assertAlmostEqual(worst_difference(model, {15: 1.1212, -16: 1.0373}), 0.7e-3, places=12)
+
+    def test_worst_difference_refuses_missing_or_garbled_values(self):
+        with self.assertRaises(MeasureError):
+            worst_difference({15: 1.12}, {15: 1.12, -16: 1.04})
+        with self.assertRaises(MeasureError):
+            worst_difference({15: 1.12, -16: 1.04}, {15: 1.12, 16: 1.04})
+        with self.assertRaises(MeasureError):
+            worst_difference({}, {})
+        with self.assertRaises(MeasureError):
+            worst_difference({15: 1.12, -16: float("nan")}, {15: 1.12, -16: 1.04})
+
+
+class FallingTrip(unittest.TestCase):
+    def sweep(self):
+        """Rail from 1.2 V down at 1 V/s from 0.1 s, output falling from 3.3 V to 0 at 0.2 s."""
+        times = [index * 0.01 for index in range(41)]
+        rail = [1.2 - max(0.0, time - 0.1) for time in times]
+        output = [3.3 if time < 0.195 else 0.0 if time > 0.205 else 3.3 * (0.205 - time) / 0.01 for time in times]
+        return times, rail, output
+
+    def test_trip_known(self):
+        times, rail, output = self.sweep()
+        self.assertAlmostEqual(falling_trip(times, rail, output, 1.65, 0.1, 1.0, 1.2), 1.1, places=9)
+
+    def test_output_low_at_the_start(self):
+        times, rail, output = self.sweep()
+        with self.assertRaises(MeasureError):
+            falling_trip(times, rail, output, 1.65, 0.25, 0.8, 1.2)
+
+    def test_trip_outside_the_window(self):
+        times, rail, output = self.sweep()
+        with self.assertRaises(MeasureError):
+            falling_trip(times, rail, output, 1.65, 0.1, 1.0, 1.09)
+        with self.assertRaises(MeasureError):
+            falling_trip(times, rail, output, 1.65, 0.1, 1.11, 1.2)
 
 
 class Reading(unittest.TestCase):
