@@ -33,8 +33,8 @@ def nmos(name, drain, gate, source, width, length):
     return f"{name} {drain} {gate} {source} vss sg13_hv_nmos w={width:g}u l={length:g}u {junctions(width)}"
 
 
-def pmos(name, drain, gate, source, width, length):
-    return f"{name} {drain} {gate} {source} vdda sg13_hv_pmos w={width:g}u l={length:g}u {junctions(width)}"
+def pmos(name, drain, gate, source, width, length, body="vdda"):
+    return f"{name} {drain} {gate} {source} {body} sg13_hv_pmos w={width:g}u l={length:g}u {junctions(width)}"
 
 
 def main():
@@ -71,13 +71,19 @@ def main():
     lines += [
         "",
         "* code inverters, off in power-down so that an undriven pin draws nothing",
-        pmos("xheader", "code_supply", "pd", "vdda", 2, 0.45),
+        "* their supply is filtered to 10 us (5 Mohm, 2 pF), because the switch gates follow it.",
+        "* on vdda itself a 0.9 V edge in 1 us coupled about 15 mV into vref through the switches",
+        "* that are on. the pmos bodies sit on the filtered supply, since a body on vdda clamps it",
+        "* to vdda through the junctions when vdda falls.",
+        pmos("xheader", "code_header", "pd", "vdda", 2, 0.45),
+        "xcode_filter code_header code_supply vss rhigh w=0.5u l=1700u",
+        "xcode_hold code_supply vss cap_cmim w=36e-6 l=36e-6",
     ]
     for bit in range(4, -1, -1):
         lines += [
-            pmos(f"xinv{bit}p", f"trim{bit}_b", f"trim{bit}", "code_supply", 1, 0.45),
+            pmos(f"xinv{bit}p", f"trim{bit}_b", f"trim{bit}", "code_supply", 1, 0.45, "code_supply"),
             nmos(f"xinv{bit}n", f"trim{bit}_b", f"trim{bit}", "vss", 0.5, 0.45),
-            pmos(f"xbuf{bit}p", f"trim{bit}_t", f"trim{bit}_b", "code_supply", 1, 0.45),
+            pmos(f"xbuf{bit}p", f"trim{bit}_t", f"trim{bit}_b", "code_supply", 1, 0.45, "code_supply"),
             nmos(f"xbuf{bit}n", f"trim{bit}_t", f"trim{bit}_b", "vss", 0.5, 0.45),
         ]
     lines += [

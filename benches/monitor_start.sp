@@ -4,6 +4,7 @@
 .nodeset v(xdut.vbp)={vdda_start-0.83} v(xdut.vbn)=0.72
 .nodeset v(xdut.vbg)=1.044 v(xdut.xbandgap.vx)=0.63 v(xdut.xbandgap.vy)=0.63
 .nodeset v(xdut.vref)=0.600 v(xdut.vrdy)=1.028 v(xdut.bgok)={vdda_start}
+.nodeset v(xdut.xrefdiv.code_supply)={vdda_start}
 
 * the comparator holds rail_ok high, as a good rail requires
 * a nodeset is released before the solution and lets the hysteresis loop settle at its
