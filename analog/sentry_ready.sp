@@ -40,8 +40,7 @@ xswitch_aon good thr_aon steer3 vdda sg13_hv_pmos w=1u l=1u as=0.4p ad=0.4p ps=2
 xpull good vss vss rhigh w={width} l=3000u
 
 * fast pull-downs on good, one a threshold
-* the rhigh pull-down alone takes good down in 2.5 us, which let a short vdd_aon dip pass
-* without clearing the timer.
+* the rhigh pull-down alone needs 2.5 us, too slow to clear the timer on a short vdd_aon dip
 xfast_rdy good thr_rdy vss vss sg13_hv_nmos w=0.5u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 xfast_vdda good thr_vdda vss vss sg13_hv_nmos w=0.5u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 xfast_aon good thr_aon vss vss sg13_hv_nmos w=0.5u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
@@ -61,11 +60,9 @@ xnnor2 ready bgok_b vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u 
 xnnor3 ready pd vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 
 * reset hold, open drain on rst_n
-* the timer's flops keep or pick up a released state while vdd_aon is below about 0.7 V,
-* where the level shifter cannot yet drive unready high. these vdda-driven pull-downs hold
-* rst_n low instead, one while ready is low and one straight from the vdd_aon threshold.
-* whenever they act, ready is low too, so the timer is cleared as soon as vdd_aon can drive
-* unready and the counter, which reads rst_n back, restarts from zero.
+* below about 0.7 V of vdd_aon the level shifter cannot drive unready, while the timer's
+* flops can already hold a released state. these pull-downs hold rst_n low meanwhile, and
+* ready is low whenever they act, so the timer is cleared once vdd_aon can drive unready.
 xpready_b ready_b ready vdda vdda sg13_hv_pmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 xnready_b ready_b ready vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 xhold_ready hold ready_b vss vss sg13_hv_nmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u

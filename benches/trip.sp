@@ -14,7 +14,7 @@ trip and hysteresis of both ranges on the analog path
 * between windows. the control block below narrows the windows for the second pass.
 * a move at fast kicks vref by up to 2.5 mV through the comparator's input pair for about
 * 10 us, so in the second pass the rail waits for hold at the start of each window.
-.param settle=40u slow=15e3 fast=1e5 hold=0
+.param settle=10u slow=15e3 fast=1e5 hold=0
 .param fh_hi=1.155 fh_lo=1.0 rh_lo=1.01 rh_hi=1.19
 .param fl_hi=0.87 fl_lo=0.75 rl_lo=0.76 rl_hi=0.89
 .param t1={settle}
@@ -30,10 +30,8 @@ trip and hysteresis of both ranges on the analog path
 .param t11={t10+hold+(rl_hi-rl_lo)/slow}
 .param tstop={t11+1u}
 
-* supplies
-* vdda ramps up in 10 us with the rail at 1.2 V, so the run starts from a trivial operating
-* point and the sweep from a monitor that has powered up as in use
-vsupply vdda 0 pwl(0 0 10u {vdd})
+* supplies, settled from the start
+vsupply vdda 0 {vdd}
 vaon vaon 0 {vdd_aon}
 
 * controls at vdda level, with pin and wire load
@@ -52,11 +50,21 @@ rrail rail_drive vrail 10
 
 * analog path
 xbias vdda 0 pd pdb vbp vbn sentry_bias
-xbandgap vdda 0 pd vbp vbn vbg bgok sentry_bandgap
+xamp vdda 0 pd vbp vbn vy vx vbg bgok sentry_bgr_amp
+xcore vbg vx vy 0 sentry_bgr_core
+cwire_vbg vbg 0 0.5p
 xreference vdda 0 vbg pd pdb vbn 0 0 0 0 0 vref vrdy sentry_ref_divider
 xrail vdda 0 vrail pdb range_l rail_ok vsense sentry_rail_divider
 xcomparator vdda 0 pd vbp vbn vsense vref rail_ok sentry_comparator
 xshifter vdda vaon 0 rail_ok brown sentry_level_shifter
+
+* operating point of the running path
+* the bias and the core also solve at zero current, so the guesses follow the corner's
+* temperature, and the comparator starts with the rail good
+.include $ROOT/benches/bgr_guess.sp
+.nodeset v(vbg)=1.04 v(xamp.n1)={vdd-vsgo} v(xamp.c1)={vcasc} v(vref)=0.6
+.nodeset v(xreference.code_supply)={vdd}
+.ic v(rail_ok)={vdd}
 
 .tran 100n {tstop}
 
@@ -72,6 +80,8 @@ let fall_l_v = -1
 let rise_l_v = -1
 let vref_v = -1
 let vref_drift_mv = 9
+alterparam tguess = $temp
+reset
 foreach pass 1 2
   if $pass = 2
     if (fall_h_v < 0) | (rise_h_v < 0) | (fall_l_v < 0) | (rise_l_v < 0)
@@ -115,8 +125,8 @@ foreach pass 1 2
   let time_fall_l = 0
   meas tran supply find v(vdda) at=20u
   let half = supply/2
-  meas tran reference find v(vref) at=39.9u
-  meas tran reference_before find v(vref) at=34.9u
+  meas tran reference find v(vref) at=9.9u
+  meas tran reference_before find v(vref) at=4.9u
   meas tran start_h when v(vrail)=1.19 fall=1
   meas tran start_l when v(range_l)=$&half rise=1
   meas tran cross_fall_h find v(vrail) when v(rail_ok)=$&half fall=1 td=$&start_h
@@ -131,8 +141,8 @@ foreach pass 1 2
   let rise_l_v = cross_rise_l
   let vref_v = reference
   let vref_drift_mv = 1000 * (reference - reference_before)
-  * a reference still moving by 0.2 % in the 5 us before the sweep fails every figure. the
-  * settled reference dips by up to 0.08 % for 2 us when the bgok delay node reaches vdda.
+  * a reference still moving by 0.2 % in the 5 us before the sweep fails every figure, so a
+  * start that missed the running state cannot pass
   if abs(vref_drift_mv) > 2 * reference
     let start_h = 0
     let start_l = 0

@@ -211,12 +211,12 @@ def transistor_falls(corner):
         half = 0.5 * corner.vdd
 
         # a reference still moving by 0.2 % before the sweep voids the run
-        drift = value_at(times, wave["v(vref)"], 39.9e-6) - value_at(times, wave["v(vref)"], 34.9e-6)
-        if abs(drift) > 0.002 * value_at(times, wave["v(vref)"], 39.9e-6):
+        drift = value_at(times, wave["v(vref)"], 9.9e-6) - value_at(times, wave["v(vref)"], 4.9e-6)
+        if abs(drift) > 0.002 * value_at(times, wave["v(vref)"], 9.9e-6):
             raise MeasureError(f"the reference moves by {drift * 1e3:.2f} mV before the sweep")
 
         # window starts, after the hold at the top of each range H window
-        h_start = crossing(times, rail_v, windows["H_HI"] - 1e-4, "fall", start=40e-6)
+        h_start = crossing(times, rail_v, windows["H_HI"] - 1e-4, "fall", start=10e-6)
         l_start = crossing(times, wave["v(range_l)"], half, "rise")
         p_code = crossing(times, wave["v(trim0)"], half, "rise")
         p_start = crossing(times, rail_v, windows["P_HI"] - 1e-4, "fall", start=p_code)

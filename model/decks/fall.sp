@@ -3,14 +3,14 @@ falling trips of both ranges and of range H at trim codes 01111 and 10000 on the
 * fast in between. the range and the code change with the rail good, at 1.2 V.
 * a move at fast kicks vref by about 2.5 mV through the comparator's input pair, and it
 * takes about 10 us to settle, so the rail waits for hold at the top of each window.
-.param settle=40u slow=@SLOW@ fast=1e5 hold=@HOLD@
+.param settle=10u slow=@SLOW@ fast=1e5 hold=@HOLD@
 .param h_hi=@H_HI@ h_lo=@H_LO@ l_hi=@L_HI@ l_lo=@L_LO@
 .param p_hi=@P_HI@ p_lo=@P_LO@ m_hi=@M_HI@ m_lo=@M_LO@
 .param t1={settle} t2={t1+(1.2-h_hi)/fast} t3={t2+hold+(h_hi-h_lo)/slow} t4={t3+(1.2-h_lo)/fast}
 .param t5={t4+4u} t6={t5+(1.2-l_hi)/fast} t7={t6+hold+(l_hi-l_lo)/slow} t8={t7+(1.2-l_lo)/fast}
 .param t9={t8+6u} t10={t9+(1.2-p_hi)/fast} t11={t10+hold+(p_hi-p_lo)/slow} t12={t11+(1.2-p_lo)/fast}
 .param t13={t12+4u} t14={t13+(1.2-m_hi)/fast} t15={t14+hold+(m_hi-m_lo)/slow} stop={t15+1u}
-vsupply vdda 0 pwl(0 0 10u {vdd})
+vsupply vdda 0 {vdd}
 vaon vaon 0 {vdd_aon}
 vpd pd_src 0 0
 rpd pd_src pd 1k
@@ -38,16 +38,26 @@ ctrim1 trim1 0 50f
 ctrim0 trim0 0 50f
 
 xbias vdda 0 pd pdb vbp vbn sentry_bias
-xbandgap vdda 0 pd vbp vbn vbg bgok sentry_bandgap
+xamp vdda 0 pd vbp vbn vy vx vbg bgok sentry_bgr_amp
+xcore vbg vx vy 0 sentry_bgr_core
+cwire_vbg vbg 0 0.5p
 xreference vdda 0 vbg pd pdb vbn trim4 trim3 trim2 trim1 trim0 vref vrdy sentry_ref_divider
 xrail vdda 0 vrail pdb range_l rail_ok vsense sentry_rail_divider
 xcomparator vdda 0 pd vbp vbn vsense vref rail_ok sentry_comparator
 xshifter vdda vaon 0 rail_ok brown sentry_level_shifter
 
+* operating point of the running path, with guesses that follow the run's temperature
+.include $ROOT/benches/bgr_guess.sp
+.nodeset v(vbg)=1.04 v(xamp.n1)={vdd-vsgo} v(xamp.c1)={vcasc} v(vref)=0.6
+.nodeset v(xreference.code_supply)={vdd}
+.ic v(rail_ok)={vdd}
+
 .tran 100n {stop}
 
 .control
 save v(vdda) v(vrail) v(rail_ok) v(range_l) v(vref) v(trim4) v(trim0)
+alterparam tguess=@CELSIUS@
+reset
 run
 set wr_singlescale
 set wr_vecnames
