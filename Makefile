@@ -5,7 +5,7 @@ CORE_CONFIG := signoff/sentry_bgr_core.toml
 CORNERS := tt ss_hot ss_cold ff_cold
 CORNER ?= tt
 
-.PHONY: all test sim trip mc trim-mc crossings function-cells timer timer-netlist model layout layout-image core-netlist drc lvs pex corner-name signoff-run reference-divider
+.PHONY: all test sim trip mc trim-mc crossings function-cells timer timer-netlist model layout layout-image core-netlist drc lvs pex corner-name signoff-run reference-divider aon-corners soa
 
 all: timer
 
@@ -44,6 +44,14 @@ mc: core-netlist
 # trim search over fixed seeds at tt, trimmed at 27 C and measured at -40 and 125 C
 trim-mc: core-netlist
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples $(SAMPLES) --at temp=-40,125 --out build/trim_mc
+
+# VDD_AON return and dip with the timer on transistors at both cold corners, outside CI
+aon-corners: timer-netlist core-netlist
+	$(SIGNOFF) sim $(CONFIG) aon_return aon_dip --corner ss_cold,ff_cold --out build/aon_corners -j 2
+
+# sg13_hv safe-operating record at ff_cold with the model's check on, outside CI
+soa: timer-netlist core-netlist
+	$(SIGNOFF) sim signoff/soa/sentry_soa.toml soa_startup soa_range_change --corner ff_cold --out build/soa -j 2
 
 # each block's shortest bench at the corner crossings, outside CI
 crossings: core-netlist

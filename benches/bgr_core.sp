@@ -9,7 +9,7 @@ vpd pd 0 0
 xbias vdda 0 pd pdb vbp vbn sentry_bias
 
 * vbg is forced, and the amplifier only senses the branches with its output on a node of its own
-vforce vbg 0 1.04
+vforce vbg 0 pwl(0 1.02 50u 1.07)
 xcore vbg vx vy 0 sentry_bgr_core
 xamp vdda 0 pd vbp vbn vy vx amp_out bgok sentry_bgr_amp
 camp_out amp_out 0 0.5p
@@ -22,17 +22,20 @@ camp_out amp_out 0 0.5p
 .control
 alterparam tguess=$temp
 reset
-dc vforce 0.9 1.2 1m
+* a ramp of vbg at 1 mV/us through the row's window instead of a dc sweep, because the
+* open-loop output flips at the balance point and a dc sweep lost Newton there at ss_hot
+tran 0.1u 50u
 let unbalance = v(vx) - v(vy)
 let core_current = -i(vforce)
 * a failed meas keeps the old value, so preset a failing one
 let vbg_balance_v = -1
 let branch_ua = -1
 let crossing = -1
-meas dc crossing when unbalance=0
+meas tran crossing when unbalance=0
 if crossing > 0
-  meas dc total find core_current at=crossing
-  let vbg_balance_v = crossing
+  meas tran total find core_current at=crossing
+  meas tran level find v(vbg) at=crossing
+  let vbg_balance_v = level
   let branch_ua = 0.5e6*total
 end
 echo "vbg_balance_v = $&vbg_balance_v"

@@ -9,7 +9,6 @@
 .param vsgo={0.74-0.0007*(tguess-27)} vcasc={0.76-0.0006*(tguess-27)} vcasg={1.56-0.0012*(tguess-27)}
 .nodeset v(vx)={vbe1} v(vy)={vbe1} v(xcore.t)={vtop} v(xcore.q2)={vbe2}
 .nodeset v(vbp)={vdd-vsgp} v(vbn)={vgsn} v(xbias.rs)={vres} v(xbias.st)=0.01 v(xbias.su1)={vdd} v(pdb)={vdd}
-.nodeset v(xamp.tail)={vbe1+1.2} v(xamp.d1)=1.17 v(xamp.d2)=1.17 v(xamp.d7)={vdd-1.1}
-.nodeset v(xamp.c7)={vcasc} v(xamp.vcas)={vcasg} v(xamp.cbm)={vcasc}
 .nodeset v(xamp.sb)={vdd-0.02} v(xamp.sns)={vdd-0.04} v(xamp.sk)=0.05 v(xamp.st)=0 v(xamp.run)={vdd}
 .nodeset v(xamp.rp)={vdd} v(xamp.si)=0 v(xamp.dly)={vdd} v(xamp.dlyb)=0 v(xamp.bpok)={vdd} v(bgok)={vdd}
+.nodeset v(xamp.bpok_b)=0 v(xamp.bpok_buffered)={vdd}

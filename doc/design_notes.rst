@@ -255,9 +255,12 @@ Benches
      - One run holds both ramps, with VDDA switched off between them.
    * - The co-simulated whole-monitor benches cost about four times what the same run costs
        without a clock.
-     - Every clock edge is an event that sets an analog breakpoint. A digital clock source, a
-       smooth clock, 5 ns edges, trtol and xtrtol changed the cost by under 10 %.
-     - The benches are kept to the simulated time that their cases need.
+     - The clock source in ngspice set two breakpoints a cycle, and each edge took about 20 time
+       points. An earlier trial with a digital clock had kept the analog clock source in the
+       deck, which is why it seemed to change nothing.
+     - The co-simulated timer takes its clock from a digital oscillator, so no clock reaches an
+       analog node. A 20 us cut of the step bench fell from 8770 to 2490 time points and from
+       60 to 27 s of analysis at tt, and the whole step bench from 143 to 39 s. The transistor-level timer benches keep the analog clock through 50 ohm.
    * - A check that vref stays within 0.1 % over the trip sweep failed at every corner.
      - The comparator's input pair couples the rail slew into vref, which has about 0.35 MOhm of
        source resistance: 2 to 3 mV during the fast parts of the sweep and 16 mV at the range
@@ -350,7 +353,7 @@ Model, logic bench and flow
        given.
      - Icarus evaluated the case statement on a string name wrongly and printed 'VVP ERROR'
        without stopping.
-     - Names are compared in an if chain, the model stops unless it reads exactly 26 parameters,
+     - Names are compared in an if chain, the model stops unless it reads exactly 27 parameters,
        and the bench fails on any error line of the Icarus run.
    * - The logic bench found rst_n unknown at power-up, until the first clock edge.
      - The model set brown and unready from initial values, which make no event, so the
@@ -399,6 +402,81 @@ Drawn bandgap core
        apart.
      - Landings of 0.3 by 0.5 um, a unit pitch of 1.8 um and an npn pitch of 8.0 by 8.5 um.
 
+
+Trim and VDDA steps
+-------------------
+
+The figures of this section come from schematic runs with the bandgap core extracted. Where a
+run is named "analog path" it is a block deck of bias, bandgap, reference string, rail string,
+comparator and ready detector with VDDA stepped from 2.7 to 3.6 V in 1 us and back, kept outside
+the project. The vdda_step bench holds the same case on the whole monitor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A VDDA step from 2.7 to 3.6 V in 1 us moved vref by +2.8 and -3.5 % at tt and by +3.3
+       and -4.2 % at fs, -40 C (analog path).
+     - Three paths, found by splitting the supply of the amplifier into groups in an ac run and
+       by trial. The input pair, in weak inversion with its body on vdda, has about 0.3 pF from
+       gate to body a side, which put every vdda edge onto vx and vy, whose source impedances
+       differ by three times. The bias current follows a fast vdda edge by several per cent, which
+       moved the cascode gate, c1 and with it the miller capacitor's plate. And the first
+       stage's mirrors limited how fast the loop recovered.
+     - The pair's body is on the tail (2.4 to 2.6 % alone). The mirrors are 12u/60u, which keeps
+       d1 and d2 0.1 V below the tail at 125 C. The cascode gate is filtered (5 Mohm, 1 pF), and
+       c7 carries a balance capacitor equal to the miller capacitor, so that the mirror cancels
+       what the bias puts on c1 and c7 alike. The miller capacitor is 3.4 pF and the tail has six
+       unit legs, which keeps the unity-gain frequency near the old one (45 to 84 kHz). The analog
+       path moved vref by 0.63 to 0.77 %.
+   * - Four other fixes were tried for the same step and dropped.
+     - 1 pF on vbp and on vbn held the bias steadier but slowed its start-up to 22 to 26 us at the
+       slow corners, against the 20 us row. A 4 pF miller capacitor gave 0.6 % but the reference
+       then settled at 41 to 43 us at ss_hot, after the release. Tail legs fed from a filtered
+       vbp made the error worse (3.4 to 6.5 %), and so did a capacitor from n1 to vdda.
+     - None of them is in the design. The bias keeps its own supply sensitivity of about 5 % a
+       volt, which is the larger part of what is left.
+   * - With the trim tree in the reference string, the same step moved vref by 3.3 % at tt on the
+       whole monitor (vdda_step bench).
+     - The code inverters ran from vdda, so the gates of the 31 switches that are on rose with
+       vdda and coupled about 15 mV into vref through the string's 0.25 Mohm.
+     - The code inverters run from a supply filtered to 10 us (5 Mohm, 2 pF). They draw no static
+       current, so the filter costs nothing in accuracy (0.80 % at tt).
+   * - With the filtered code supply, the step back to 2.7 V still moved vref by 1.8 % at ss_hot.
+     - The inverters' pmos bodies were on vdda. When vdda fell below the filtered supply, their
+       junctions discharged it in 0.5 us.
+     - The bodies sit on the filtered supply (0.67 to 0.87 % over the four corners).
+   * - A VDDA step of 0.9 V in 100 ns dipped vbg by 12 % for 3 us (6.2 % on vref at tt and 8.6 %
+       at ss_hot, analog path).
+     - bpok, charged by one bias leg, lags the step, and the clamp on the output device read it
+       straight and turned the output off.
+     - The clamp reads bpok through two inverters on vdda with their threshold below half supply,
+       so a bpok left behind by a fast rise still reads as bias present (1.0 to 1.3 % in the
+       vdda_step bench). A dip that stops the bias still leaves bpok below the threshold on the
+       return, so the clamp and the start-up run again.
+   * - The first trim bench measured the 32-code transfer in a transient with the code stepping
+       every 0.6 to 1 us and read steps of 0.5 to 1.3 LSB, from an ideal string.
+     - Each code change of up to five bits injects charge into vbg's loop and the tap nodes, and
+       vbg moved by up to 1.4 mV between codes.
+     - The transfer comes from operating points of the reference string alone, with vbg from a
+       source, one a code (0.0006 LSB at tt).
+   * - The trim bench's control block lost the untrimmed trip and the code after the next run.
+     - ngspice puts a vector made after a run into that run's plot, and the next run starts a
+       new plot.
+     - Values that must outlive a run live in the const plot.
+   * - The trim bench took 3.7 minutes a corner.
+     - Every run started with a 10 us VDDA ramp and 40 us of settling, the costliest part of a
+       run.
+     - Each run starts from the running operating point, with the temperature-aware guesses of
+       the loop bench (1.5 minutes a corner). The trip bench and the model's falling sweep do the
+       same. A run that misses the running state fails its settling check.
+   * - The settled start of the vdda_step bench fell back to ngspice's transient operating point
+       at ss_cold.
+     - The filtered code supply has no guess, and Newton did not reach it.
+     - The settled start guesses the code supply at VDDA.
 
 Corner crossings
 ----------------

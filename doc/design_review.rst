@@ -234,3 +234,112 @@ simulations on copies of the netlists, with the schematic core.
      - low
      - The lower diode of the cascode bias is 1u/6u, which puts c1 at 0.72 V there.
      - loop bench, crossing ff at 125 C and 3.6 V in the design notes
+
+Review of the signed-off monitor
+--------------------------------
+
+The monitor that first reached SIGNOFF PASS was run from a clean clone and read at a design
+review, and cases that its benches did not hold were simulated on copies at tt and at the mixed
+corners sf (2.7 V, 125 C, wcs) and fs (3.6 V, -40 C, bcs). The failing case is that monitor's
+behaviour.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - make sim, the README's first command, failed on a fresh clone because the function bench
+       needs the extracted core, which only make test built. make trip and make mc had the
+       same gap.
+     - high
+     - Every make target that simulates the core depends on core-netlist, and sim also on the
+       timer's netlist.
+     - make sim and make trip on a fresh clone with an empty HOME, recorded in the README
+   * - G2
+     - A clean clone's CI took 30.6 minutes of wall and 221 CPU-minutes on 8 cores, at its aim
+       before any new bench.
+     - high
+     - The whole-monitor benches that do not test start-up begin from a settled monitor (step,
+       range_change, iq, vdda_droop, vdda_step), the trip and trim benches and the model's sweep
+       start from the running operating point, and the co-simulated timer takes a digital clock.
+     - wall and CPU time of the final clean-clone CI run, in the README
+   * - G3
+     - Untrimmed, the range H trip over 30 seeds at ss_hot had a sigma of 13.3 mV, and 2 of the
+       30 samples fell outside 3 %.
+     - high
+     - A trim of the reference tap, 32 codes of 0.25 % of vref, set at 27 C and 3.3 V.
+     - trim bench (rows trim_error_h, trim_error_l, trim_dnl at every corner); make trim-mc and
+       the trimmed 30-seed run at ss_hot, recorded in the datasheet beside the untrimmed one
+   * - G4
+     - vdda_droop started with the rail 2 % below the trip, so the comparator sat on its rising
+       tap and the bench failed only for a vref error of about 4.3 %.
+     - medium
+     - vdda_droop reports vref's largest error during the droops and adds a first droop with
+       the rail 1 % above the range H trip, through which the reset must stay released.
+     - vdda_droop bench, rows vdda_droop and vdda_droop_reference at every corner
+   * - G5
+     - dip_1us passed with or without an assertion, although 1 us at 130 mV under the trip is a
+       brown-out, and the shortest dip that asserts was nowhere stated.
+     - medium
+     - dip_1us fails unless the reset asserts and is then held for a whole count.
+     - dip_1us bench (timer on transistors, tt); make dip-sweep, recorded in the datasheet
+   * - G6
+     - A VDDA step from 2.7 to 3.6 V in 1 us moved vref by 2.3 % at tt and 4.3 % at fs and
+       -40 C, and a step in 100 ns by 2.8 and 6.0 %.
+     - medium
+     - The bandgap amplifier's input pair has its body on the tail, its mirrors and tail are
+       wider, its cascode gate is filtered and its miller capacitor balanced, and the clamp on the
+       output device reads the bias-present node through a buffer. The trim tree's code
+       inverters run from a filtered supply. The design notes list the steps and the fixes that
+       were dropped.
+     - vdda_step bench, own row vdda_step at every corner; the 100 ns step is printed by the
+       same bench and given in the datasheet
+   * - G7
+     - The VDD_AON return and dip were shown only at tt, where the window between the flops
+       waking and the level shifter driving unready is widest.
+     - medium
+     - Run at ss_cold and ff_cold as a make target.
+     - make aon-corners, recorded in the datasheet
+
+Review of the extension plan
+----------------------------
+
+One reviewer read the plan for the trim, range IO, drawn blocks and the CI budget against the
+requirements and the first cut's figures. The rows below are those that this work answers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - With 10000 as the untrimmed code, every power-up before the fuses are read and every
+       unprogrammed part would run 4 % low, outside the 3 % window on every range.
+     - high
+     - Code 00000 is the untrimmed tap and trim4 is the sign. Each trim pin has a weak pull-down
+       (20 to 50 nA at 3.6 V) that holds an open pin at 0.
+     - every whole-monitor bench leaves the trim pins open; the trim bench's transfer gives the
+       tap of each code
+   * - E2
+     - The trim search over 30 samples, a third range in the trip and sigma runs and drawn blocks
+       push CI past 260 CPU-minutes.
+     - high
+     - CI holds the trim rows at the four corners only, and the 30-sample trimmed figures come
+       from make trim-mc, outside CI.
+     - trim bench at the four corners; make trim-mc, recorded in the datasheet
+   * - E4
+     - Trimmed goals of 0.5 % at the corners and 1.0 % for every sample are below the plan's own
+       3-sigma sums.
+     - medium
+     - The corner rows hold the trimmed error to 0.7 %, and the sample figures are recorded, not
+       held to a row.
+     - rows trim_error_h and trim_error_l; make trim-mc
