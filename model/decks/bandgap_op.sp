@@ -8,7 +8,7 @@ cwire_vbg vbg 0 0.5p
 xreference vdda 0 vbg pd pdb vbn 0 0 0 0 0 vref vrdy sentry_ref_divider
 
 .include $ROOT/benches/bgr_guess.sp
-.nodeset v(vbg)=1.04 v(xamp.n1)={vdd-vsgo} v(xamp.c1)={vcasc}
+.nodeset v(vbg)=1.04 v(xamp.n1)={vdd-vsgo} v(xamp.c1)={vcasc} v(xreference.code_supply)={vdd}
 
 .control
 alterparam tguess=@CELSIUS@
