@@ -5,7 +5,7 @@ CORE_CONFIG := signoff/sentry_bgr_core.toml
 CORNERS := tt ss_hot ss_cold ff_cold
 CORNER ?= tt
 
-.PHONY: all test sim trip mc trim-mc crossings function-cells timer timer-netlist model layout layout-image core-netlist drc lvs pex corner-name signoff-run reference-divider aon-corners soa
+.PHONY: all test sim trip mc trim-mc crossings function-cells timer timer-netlist model layout layout-image core-netlist drc lvs pex corner-name signoff-run reference-divider aon-corners soa dip-sweep
 
 all: timer
 
@@ -47,7 +47,11 @@ trim-mc: core-netlist
 
 # VDD_AON return and dip with the timer on transistors at both cold corners, outside CI
 aon-corners: timer-netlist core-netlist
-	$(SIGNOFF) sim $(CONFIG) aon_return aon_dip --corner ss_cold,ff_cold --out build/aon_corners -j 2
+	$(SIGNOFF) sim $(CONFIG) aon_drop --corner ss_cold,ff_cold --out build/aon_corners -j 2
+
+# shortest rail dip that asserts, range H at tt, ss_hot and ss_cold and range L at tt, timer co-simulated, outside CI
+dip-sweep: timer-netlist core-netlist
+	python3 benches/dip_sweep.py
 
 # sg13_hv safe-operating record at ff_cold with the model's check on, outside CI
 soa: timer-netlist core-netlist

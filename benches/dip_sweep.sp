@@ -1,29 +1,63 @@
-* range H rail dip after a first release
+onerail-sentry rail dip of one width after a first release, timer co-simulated
 .include $ROOT/benches/monitor_includes.sp
-.include $ROOT/benches/timer_cells.sp
+.include $ROOT/benches/timer_cosim.sp
 .include sg13g2_stdcell.spice
 .include $ROOT/benches/monitor_harness.sp
-.include $ROOT/benches/monitor_settled.sp
+.param vdda_start={vdd}
+.include $ROOT/benches/monitor_start.sp
 
-* VDD_AON rises in 0.5 us from 0.1 us, so the timer starts cleared
+* width and range, set per run by benches/dip_sweep.py
+.param dip_width=0.5u
+.param range_select=0
+
+* VDDA and the rail settled, VDD_AON rising in 0.5 us from 0.1 us, so the timer starts
+* cleared and releases near 7.5 us
+Vdda vdda_src 0 {vdd}
 Vaon aon_src 0 pwl(0 0 0.1u 0 0.6u {vdd_aon})
-Vrail rail_src 0 pwl(0 1.2 8u 1.2 8.02u 0.95 {8e-6+dip_width} 0.95 {8.02e-6+dip_width} 1.2)
+Vpd pd_src 0 0
+
+* every run starts on range H at 1.2 V, because the operating point on range L converged only
+* by the transient fallback, with bgok low. range L is then selected at 0.2 us and the rail
+* brought to 0.9 V from 0.3 to 1.3 us, well before the first release.
+.param rail_high={range_select ? 0.9 : 1.2}
+.param rail_low={range_select ? 0.70 : 0.95}
+Vrange range_src 0 pwl(0 0 0.2u 0 0.25u {range_select * vdd})
+
+* dip with 20 ns edges from 8 us
+Vrail rail_src 0 pwl(0 1.2 0.3u 1.2 1.3u {rail_high} 8u {rail_high} 8.02u {rail_low} {8e-6+dip_width} {rail_low}
++ {8.02e-6+dip_width} {rail_high})
+
+* settings read back by the control section
+Vwidth width_level 0 {dip_width}
+Vselect select_level 0 {range_select}
+.save v(width_level) v(select_level) v(range_l)
 
 .control
-tran 1n 17u 0 5n
+tran 1n 17u 0 10n
 let vdd_aon = 0
 let vdda_level = 0
+let dip_width = 0
+let range_select = 9
+let range_level = 0
 meas tran vdd_aon find v(aon_level) at=1n
 meas tran vdda_level find v(vdda) at=1n
+meas tran dip_width find v(width_level) at=1n
+meas tran range_select find v(select_level) at=1n
+meas tran range_level find v(range_l) at=1.3u
+let rail_start_v = 0
+let rail_min_v = 0
+meas tran rail_start_v find v(vrail) at=7.9u
+meas tran rail_min_v min v(vrail) from=8u to=10u
+let dip_width_ns = dip_width * 1e9
 let half = vdd_aon / 2
 let n = 64
 let t_rise = 0.1u
+let t_dip = 8u
 let t_end = 17u
-let t_dip = 1
-meas tran t_dip when v(vrail)=1.1 fall=1
 
 * starting state
-* vref must start within 1 % of its settled value, with bgok and rail_ok high and ready low.
+* vref must start within 1 % of its settled value, with bgok and rail_ok high, ready low
+* and range_l at the selected level from 1.3 us.
 let vref_start = 0
 let vref_settled = 1
 let bgok_min = 0
@@ -40,6 +74,7 @@ meas tran ready_min min v(xdut.ready) from=$&t_before to=$&t_end
 let vref_error_pct = 100 * abs(vref_start - vref_settled) / vref_settled
 let start_ok = (vref_error_pct lt 1) * (bgok_min gt 0.9 * vdda_level) * (rail_ok_min gt 0.9 * vdda_level)
 let start_ok = start_ok * (ready_start lt 0.1 * vdda_level) * (ready_min gt 0.9 * vdda_level)
+let start_ok = start_ok * (abs(range_level - range_select * vdda_level) lt 0.01)
 
 * first release
 let t_first = -1
@@ -71,6 +106,7 @@ let ok_first = ok_first * (first_held_max_v lt 0.2 * vdd_aon) * (first_released_
 * dip, then no reset or one whole count after brown falls
 let dip_min_v = 0
 let asserted = 0
+let delay_ns = 0
 let cycles = 0
 let held_max_v = 0
 let released_min_v = 0
@@ -86,6 +122,7 @@ if dip_min_v lt half
   let t_release = -1
   let t_brown = -1
   meas tran t_fall when v(rst_n)=$&half fall=1 td=$&t_dip
+  let delay_ns = (t_fall - t_dip) * 1e9
   let t_after = t_fall + 50n
   let rst_after_max = 0
   meas tran rst_after_max max v(rst_n) from=$&t_after to=$&t_end
@@ -114,7 +151,8 @@ if dip_min_v lt half
 end
 
 let pass = start_ok * ok_first * ok_dip
-print vref_error_pct start_ok first_cycles first_held_max_v first_released_min_v
-print dip_min_v brown_max_v asserted cycles held_max_v released_min_v
+print dip_width_ns range_select rail_start_v rail_min_v vref_error_pct start_ok first_cycles
+print dip_min_v brown_max_v asserted delay_ns cycles held_max_v released_min_v
 print pass
 .endc
+.end
