@@ -1,4 +1,4 @@
-onerail-sentry range H rail dips of 0.2, 0.35, 0.5 and 1 us, timer on transistors
+* range H rail dips after a first release, timer on transistors
 .include $ROOT/benches/monitor_includes.sp
 .include $ROOT/benches/timer_cells.sp
 .include sg13g2_stdcell.spice
@@ -8,17 +8,22 @@ onerail-sentry range H rail dips of 0.2, 0.35, 0.5 and 1 us, timer on transistor
 * VDD_AON rises in 0.5 us from 0.1 us, so the timer starts cleared and releases near 7.5 us
 Vaon aon_src 0 pwl(0 0 0.1u 0 0.6u {vdd_aon})
 
-* dips from 1.2 to 0.95 V with 20 ns edges, each after the release that the one before allows
-* a dip that asserts is followed by a whole count of 6.6 us before the next starts
-.param w1=200n w2=350n w3=500n w4=1u
-.param d1=8u d2=10u d3=19u d4=28.5u t_end=37.5u
+* two dips from 1.2 to 0.95 V with 20 ns edges, the second after the release that the first
+* allows. the deck that includes this sets their starts, widths and the end of the run, and
+* which of them must assert.
+.csparam t_end={t_end}
 Vrail rail_src 0 pwl(0 1.2 {d1} 1.2 {d1+20n} 0.95 {d1+w1} 0.95 {d1+w1+20n} 1.2
-+ {d2} 1.2 {d2+20n} 0.95 {d2+w2} 0.95 {d2+w2+20n} 1.2
-+ {d3} 1.2 {d3+20n} 0.95 {d3+w3} 0.95 {d3+w3+20n} 1.2
-+ {d4} 1.2 {d4+20n} 0.95 {d4+w4} 0.95 {d4+w4+20n} 1.2)
++ {d2} 1.2 {d2+20n} 0.95 {d2+w2} 0.95 {d2+w2+20n} 1.2)
+
+* the control block reads the dips' settings through these sources
+Vdip1 dip1_at 0 {d1}
+Vdip2 dip2_at 0 {d2}
+Vmust1 must1_level 0 {must1}
+Vmust2 must2_level 0 {must2}
+.save v(dip1_at) v(dip2_at) v(must1_level) v(must2_level)
 
 .control
-tran 1n 37.5u 0 5n
+tran 1n $&t_end 0 4n
 let vdd_aon = 0
 let vdda_level = 0
 meas tran vdd_aon find v(aon_level) at=1n
@@ -26,7 +31,6 @@ meas tran vdda_level find v(vdda) at=1n
 let half = vdd_aon / 2
 let n = 64
 let t_rise = 0.1u
-let t_end = 37.5u
 
 * starting state
 * vref must start within 1 % of its settled value, with bgok and rail_ok high and ready low.
@@ -71,14 +75,23 @@ let ok_first = ok_first * (first_held_max_v lt 0.2 * vdd_aon) * (first_released_
 
 * each dip, in its own window up to 0.3 us before the next
 * a dip leaves the reset released, or asserts it and holds it for one whole count after brown
-* falls. the 1 us dip, 130 mV under the trip, is a brown-out and must assert.
-compose dip_at values 8u 10u 19u 28.5u
-compose window_end values 9.7u 18.7u 28.2u 37.5u
-compose must_assert values 0 0 0 1
-compose dip_pass values 0 0 0 0
-compose dip_asserted values 0 0 0 0
-compose dip_cycles values 0 0 0 0
-foreach index 0 1 2 3
+* falls. a dip that must assert fails if the reset stays released.
+let dip1 = 0
+let dip2 = 0
+let must1 = 0
+let must2 = 0
+meas tran dip1 find v(dip1_at) at=1n
+meas tran dip2 find v(dip2_at) at=1n
+meas tran must1 find v(must1_level) at=1n
+meas tran must2 find v(must2_level) at=1n
+let first_end = dip2 - 0.3u
+compose dip_at values $&dip1 $&dip2
+compose window_end values $&first_end $&t_end
+compose must_assert values $&must1 $&must2
+compose dip_pass values 0 0
+compose dip_asserted values 0 0
+compose dip_cycles values 0 0
+foreach index 0 1
   let t_dip = dip_at[$index]
   let t_stop = window_end[$index]
   let dip_min_v = 0
@@ -127,19 +140,13 @@ foreach index 0 1 2 3
   let dip_cycles[$index] = cycles
 end
 
-let pass_200ns = dip_pass[0]
-let pass_350ns = dip_pass[1]
-let pass_500ns = dip_pass[2]
-let pass_1us = dip_pass[3]
-let asserted_200ns = dip_asserted[0]
-let asserted_350ns = dip_asserted[1]
-let asserted_500ns = dip_asserted[2]
-let asserted_1us = dip_asserted[3]
-let cycles_350ns = dip_cycles[1]
-let cycles_500ns = dip_cycles[2]
-let cycles_1us = dip_cycles[3]
+let first_pass = dip_pass[0]
+let second_pass = dip_pass[1]
+let first_asserted = dip_asserted[0]
+let second_asserted = dip_asserted[1]
+let first_cycles_dip = dip_cycles[0]
+let second_cycles_dip = dip_cycles[1]
 print vref_error_pct start_ok first_cycles first_held_max_v first_released_min_v
-print asserted_200ns asserted_350ns asserted_500ns asserted_1us cycles_350ns cycles_500ns cycles_1us
-print pass_200ns pass_350ns pass_500ns pass_1us
+print first_asserted second_asserted first_cycles_dip second_cycles_dip
+print first_pass second_pass
 .endc
-.end
