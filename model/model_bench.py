@@ -90,7 +90,7 @@ def ready(corner):
     times, vdda = wave["time"], wave["v(vdda)"]
     half = [0.5 * value for value in vdda]
     ramp_end = 10e-6
-    down_at = 60e-6
+    down_at = 45e-6
     low_at = crossing(times, vdda, 1.81, "fall", start=down_at)
     up_at = crossing(times, vdda, 1.81, "rise", start=low_at)
     pd_at = crossing(times, wave["v(pd)"], 0.5 * corner.vdd, "rise")
@@ -195,40 +195,36 @@ def comparator(corner, vrefs):
     return parameters, facts
 
 
-def transistor_falls(corner):
+def transistor_falls(corner, predicted):
     """Falling trips of the analog path, range H and L at code 00000, then range H at codes 01111
-    and 10000: a wide pass at 15 mV/us, where the comparator reads up to 10 mV late, then a
-    window at 1 mV/us from a settled start."""
-    windows = {"H_HI": 1.155, "H_LO": 1.0, "L_HI": 0.87, "L_LO": 0.75, "P_HI": 1.19, "P_LO": 1.06,
-               "M_HI": 1.11, "M_LO": 0.98, "SLOW": 15e3, "HOLD": 0}
-    for number in (1, 2):
-        fills = {key: f"{value:.6g}" for key, value in windows.items()}
-        simulate(corner, f"fall_{number}", "fall.sp", corner.temp, corner.vdd, fills)
-        (corner.work / "fall.txt").rename(corner.work / f"fall_{number}.txt")
-        wave = read_table(corner.work / f"fall_{number}.txt", ["v(vdda)", "v(vrail)", "v(rail_ok)", "v(range_l)",
-                                                               "v(vref)", "v(trim4)", "v(trim0)"])
-        times, rail_v, out = wave["time"], wave["v(vrail)"], wave["v(rail_ok)"]
-        half = 0.5 * corner.vdd
+    and 10000, each in a window at 1 mV/us about the model's own trip. A transistor trip outside
+    its window, 12 mV above to 8 mV below the model's, fails the bench."""
+    windows = {"SLOW": 1e3, "HOLD": 15e-6}
+    for window, trip in predicted.items():
+        windows[f"{window}_HI"] = trip + 12e-3
+        windows[f"{window}_LO"] = trip - 8e-3
+    fills = {key: f"{value:.6g}" for key, value in windows.items()}
+    simulate(corner, "fall", "fall.sp", corner.temp, corner.vdd, fills)
+    wave = read_table(corner.work / "fall.txt", ["v(vdda)", "v(vrail)", "v(rail_ok)", "v(range_l)",
+                                                 "v(vref)", "v(trim4)", "v(trim0)"])
+    times, rail_v, out = wave["time"], wave["v(vrail)"], wave["v(rail_ok)"]
+    half = 0.5 * corner.vdd
 
-        # a reference still moving by 0.2 % before the sweep voids the run
-        drift = value_at(times, wave["v(vref)"], 9.9e-6) - value_at(times, wave["v(vref)"], 4.9e-6)
-        if abs(drift) > 0.002 * value_at(times, wave["v(vref)"], 9.9e-6):
-            raise MeasureError(f"the reference moves by {drift * 1e3:.2f} mV before the sweep")
+    # a reference still moving by 0.2 % before the sweep voids the run
+    drift = value_at(times, wave["v(vref)"], 9.9e-6) - value_at(times, wave["v(vref)"], 4.9e-6)
+    if abs(drift) > 0.002 * value_at(times, wave["v(vref)"], 9.9e-6):
+        raise MeasureError(f"the reference moves by {drift * 1e3:.2f} mV before the sweep")
 
-        # window starts, after the hold at the top of each range H window
-        h_start = crossing(times, rail_v, windows["H_HI"] - 1e-4, "fall", start=10e-6)
-        l_start = crossing(times, wave["v(range_l)"], half, "rise")
-        p_code = crossing(times, wave["v(trim0)"], half, "rise")
-        p_start = crossing(times, rail_v, windows["P_HI"] - 1e-4, "fall", start=p_code)
-        m_code = crossing(times, wave["v(trim4)"], half, "rise")
-        m_start = crossing(times, rail_v, windows["M_HI"] - 1e-4, "fall", start=m_code)
-        falls = {}
-        for window, start in (("H", h_start), ("L", l_start), ("P", p_start), ("M", m_start)):
-            falls[window] = falling_trip(times, rail_v, out, half, start, windows[f"{window}_LO"], windows[f"{window}_HI"])
-        windows = {"SLOW": 1e3, "HOLD": 15e-6}
-        for window, trip in falls.items():
-            windows[f"{window}_HI"] = trip + 20e-3
-            windows[f"{window}_LO"] = trip - 2e-3
+    # window starts, after the hold at the top of each range H window
+    h_start = crossing(times, rail_v, windows["H_HI"] - 1e-4, "fall", start=10e-6)
+    l_start = crossing(times, wave["v(range_l)"], half, "rise")
+    p_code = crossing(times, wave["v(trim0)"], half, "rise")
+    p_start = crossing(times, rail_v, windows["P_HI"] - 1e-4, "fall", start=p_code)
+    m_code = crossing(times, wave["v(trim4)"], half, "rise")
+    m_start = crossing(times, rail_v, windows["M_HI"] - 1e-4, "fall", start=m_code)
+    falls = {}
+    for window, start in (("H", h_start), ("L", l_start), ("P", p_start), ("M", m_start)):
+        falls[window] = falling_trip(times, rail_v, out, half, start, windows[f"{window}_LO"], windows[f"{window}_HI"])
     return falls
 
 
@@ -256,11 +252,10 @@ def model_run(corner, parameters):
 def main():
     corner = Corner()
 
-    # the ramp run and the transistor sweep are the long ones, so each runs beside the block
-    # runs, one ngspice process each
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    # the ramp run is the long one, so it runs beside the block runs. the transistor sweep
+    # follows the model, whose trips place its windows.
+    with ThreadPoolExecutor(max_workers=2) as pool:
         ramp = pool.submit(ready, corner)
-        sweep = pool.submit(transistor_falls, corner)
         try:
             reference, vrefs = bandgap(corner)
             taps = rail(corner)
@@ -270,13 +265,13 @@ def main():
             parameters = {"temp0": corner.temp, "vdda0": corner.vdd, **reference, **taps, **trim,
                           **comparator_parameters, **ready_parameters}
             model = model_run(corner, parameters)
-            falls = sweep.result()
+            falls = transistor_falls(corner, {"H": model["fall_h_v"], "L": model["fall_l_v"],
+                                              "P": model["trim_p15_fall_h_v"], "M": model["trim_m16_fall_h_v"]})
             fall_h, fall_l = falls["H"], falls["L"]
             trim_err = worst_difference({15: model["trim_p15_fall_h_v"], -16: model["trim_m16_fall_h_v"]},
                                         {15: falls["P"], -16: falls["M"]})
         except (MeasureError, subprocess.TimeoutExpired) as error:
             ramp.cancel()
-            sweep.cancel()
             sys.exit(f"model bench: {error}")
 
     rows = [("range H falling trip", "V", model["fall_h_v"], fall_h),

@@ -1,8 +1,8 @@
 bandgap, reference string and ready detector through vdda ramps and a power-down pulse
 * vdda 0 to the corner supply in 10 us, down to 1.8 V and back at 50 mV/us, then pd for 5 us
-.param down_at=60u low={1.8} slope=50e3
+.param down_at=45u low={1.8} slope=50e3
 .param down_end={down_at+(vdd-low)/slope} up_at={down_end+10u} up_end={up_at+(vdd-low)/slope}
-.param pd_at={up_end+40u} pd_end={pd_at+5u} stop={pd_end+40u}
+.param pd_at={up_end+25u} pd_end={pd_at+5u} stop={pd_end+30u}
 vsupply vdda_src 0 pwl(0 0 10u {vdd} {down_at} {vdd} {down_end} {low} {up_at} {low} {up_end} {vdd})
 rsupply vdda_src vdda 1
 vaon vaon 0 {vdd_aon}
