@@ -463,6 +463,35 @@ the project. The vdda_step bench holds the same case on the whole monitor.
        vbg moved by up to 1.4 mV between codes.
      - The transfer comes from operating points of the reference string alone, with vbg from a
        source, one a code (0.0006 LSB at tt).
+   * - With the four rail dips in one transistor-level run, the run stopped at 10.44 us with
+       'timestep too small' at node clk, as the 350 ns dip asserted the reset.
+     - The NaN at a clock edge of the entries above, met again at the 5 ns step limit once the
+       circuit changed. aon_dip had stopped the same way at ss_cold on an earlier commit.
+     - The transistor-level timer benches limit the step to 4 ns. The dips ran through at 4 and
+       2 ns, and 4 ns costs about a seventh less. The dips share two runs of two dips each, so
+       that no single run is longer than the drop and dip of VDD_AON.
+   * - The model bench took about 5 minutes of CPU a corner, and it runs eight times in CI
+       because a planted fault reruns its row at every corner.
+     - The transistor sweep ran a wide pass at 15 mV/us to find each trip before its narrow pass,
+       and the ramp run held each level longer than its measurements need.
+     - The narrow pass alone runs, with each window from 12 mV above to 8 mV below the model's
+       own trip. A transistor trip outside its window fails the bench, which a model that far off
+       would fail anyway. The ramp run is 40 us shorter. The bench now takes about 3.3 minutes
+       of CPU a corner.
+   * - The core bench's dc sweep stopped with 'timestep too small' at vbg = 1.049 V at ss_hot once
+       the amplifier changed, and with finer steps at tt instead.
+     - With its output open, the amplifier flips at the balance point, and Newton lost the flip.
+     - vbg is ramped through the row's window at 1 mV/us in a transient, which follows the flip
+       (the same balance points to 0.1 mV).
+   * - With the amplifier changed, the operating points of the loop, core and model decks failed
+       at one corner or another with the old guesses, and with any fixed guess of the amplifier's
+       inner nodes at one of ff, -40 C or ss, -40 C, bcs.
+     - The inner nodes move by 50 to 100 mV between fast and slow process at -40 C, which is
+       more than Newton's basin.
+     - The shared guesses leave the amplifier's inner nodes out. Newton converges at the four
+       corners in every deck that uses them. At the crossing of ss, 2.7 V, -40 C and bcs
+       passives the loop bench still parks (make crossings, outside CI), so its phase margin is
+       not known there. The corner crossings section lists it.
    * - The trim bench's control block lost the untrimmed trip and the code after the next run.
      - ngspice puts a vector made after a run into that run's plot, and the next run starts a
        new plot.
@@ -482,10 +511,11 @@ Corner crossings
 ----------------
 
 Each block's shortest bench ran once at the crossings that the specification's ranges allow,
-with `make crossings` on the design with the 0.45u/100u start-up pull-up (every block
-schematic, with the bandgap core extracted). No block stopped working and every figure held its
-row's limit, so no crossing became a row of its own. The bandgap core bench does not depend on
-VDDA, so its last two columns agree.
+with `make crossings` on commit bc28404 (every block schematic, with the bandgap core extracted).
+Every figure held its row's limit, except that the loop bench's operating point parked at the
+crossing of slow MOS and fast passives, so no phase margin was measured there (design notes,
+section "Trim and VDDA steps"). The bandgap core bench does not depend on VDDA, so its last two
+columns agree.
 
 .. list-table::
    :header-rows: 1
@@ -500,55 +530,60 @@ VDDA, so its last two columns agree.
    * - core balance point (V)
      - 1.0452
      - 1.0356
-     - 1.0383
-     - 1.0476
+     - 1.0384
+     - 1.0477
      - 1.0356
    * - loop phase margin (deg)
-     - 72.3
-     - 66.3
-     - 66.5
-     - 71.7
-     - 65.7
+     - 66.7
+     - 67.3
+     - no value, parked
+     - 68.8
+     - 68.0
    * - range H falling trip (V)
-     - 1.0822
-     - 1.0752
-     - 1.0789
-     - 1.0903
-     - 1.0760
+     - 1.0834
+     - 1.0739
+     - 1.0754
+     - 1.0866
+     - 1.0748
    * - range L falling trip (V)
-     - 0.8112
-     - 0.8059
+     - 0.8126
+     - 0.8053
+     - 0.8064
+     - 0.8149
      - 0.8060
-     - 0.8180
-     - 0.8066
    * - hysteresis H / L (mV)
-     - 26.3 / 21.8
-     - 24.6 / 20.3
-     - 23.2 / 21.9
-     - 22.4 / 18.7
-     - 24.6 / 20.1
+     - 26.2 / 21.0
+     - 26.5 / 21.4
+     - 26.5 / 21.4
+     - 27.4 / 22.1
+     - 26.6 / 21.5
    * - reference settled, released (us)
-     - 21.9, 31.3
-     - 20.2, 24.3
-     - 19.3, 26.3
-     - 21.3, 29.0
-     - 18.4, 24.3
+     - 26.6, 32.8
+     - 21.4, 25.6
+     - 20.9, 29.5
+     - 25.0, 27.5
+     - 21.4, 25.4
    * - bias within 10 % (us)
-     - 17.0
-     - 15.2
-     - 14.9
-     - 15.6
-     - 13.6
+     - 14.8
+     - 15.8
+     - 14.5
+     - 13.7
+     - 13.8
    * - VDDA held, vref error at release (%)
-     - 0.00
      - 0.04
+     - 0.02
+     - 0.06
+     - 0.02
+     - 0.07
+   * - VDDA dip to 1.2 V, vref error at release (%)
      - 0.01
-     - 0.69
+     - 0.30
      - 0.16
+     - 0.78
+     - 0.28
 
-The last figure is the closest to its limit. With fast MOS and slow passives at 3.6 V, VDDA
-stepping from 2.0 to 3.6 V in 2 us leaves vref 0.7 % low when the count runs out 5.8 us later,
-because the loop recovers from the step within about 4 us.
+The dip of VDDA to 1.2 V comes closest to its limit. With fast MOS and slow passives at 3.6 V,
+the return from the dip leaves vref 0.78 % off when the count runs out.
 
 Mismatch at the corners
 -----------------------
@@ -558,6 +593,12 @@ commit 3b93b42, outside CI. The range H sigma was 13.3 mV at ss_hot and 8.4 mV a
 against 10.1 mV over 300 seeds at tt, because the npn13G2 area mismatch moves vbg by a fixed
 share of VT and the reference's spread grows with temperature. At ss_hot samples 18 and 28 fell
 outside the range H window by 0.3 and 0.2 mV, and sample 18 outside the range L window by
-0.5 mV. No change was made: the rows hold the nominal trip at every corner and the sigma at tt,
-and a wider npn array or a trim of the reference tap is the remedy. The datasheet lists it.
+0.5 mV.
+
+The trim answers it. On commit bc28404 the trip bench and the trim bench ran over the same 30
+seeds at ss_hot (`signoff sim signoff/sentry.toml trim trip --corner ss_hot --samples 30`,
+outside CI). Untrimmed, the range H sigma was 13.7 mV and one sample of each range fell outside
+its 3 % window (1.1155 V on range H). Trimmed at 27 C and 3.3 V and measured at 125 C and 2.7 V,
+the range H trip spread by 3.2 mV (one sigma) and no sample was further than 0.56 % from 1.080 V
+on range H or 0.60 % from 0.810 V on range L. The datasheet gives both runs.
 
