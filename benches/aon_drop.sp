@@ -13,7 +13,7 @@ Vaon aon_src 0 pwl(0 0 0.1u 0 0.6u {vdd_aon} 8u {vdd_aon} 9u 0 11u 0 12u {vdd_ao
 Vrail rail_src 0 1.2
 
 .control
-tran 1n 30u 0 4n
+tran 1n 30u 0 5n
 let vdd_aon = 0
 let vdda_level = 0
 meas tran vdd_aon find v(aon_level) at=1n

@@ -10,7 +10,7 @@ Vaon aon_src 0 pwl(0 0 0.5u 0 2.5u {vdd_aon})
 Vrail rail_src 0 1.2
 
 .control
-tran 1n 10u 0 4n
+tran 1n 10u 0 5n
 let vdd_aon = 0
 let vdda_level = 0
 meas tran vdd_aon find v(aon_level) at=1n
