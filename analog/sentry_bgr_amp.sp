@@ -1,7 +1,7 @@
 .subckt sentry_bgr_amp vdda vss pd vbp vbn vinm vinp vbg bgok
 
 * tail, six unit legs
-* the loop needs the extra gm since the miller capacitor grew to 3.4 pF
+* six legs keep the unity-gain frequency with the 3.4 pF miller capacitor
 xtail1 tail vbp vdda vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 xtail2 tail vbp vdda vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 xtail3 tail vbp vdda vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8u pd=4.8u

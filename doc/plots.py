@@ -98,6 +98,27 @@ def loop_gain(run):
     figure.savefig(DOC / "loop_gain.png", dpi=110)
 
 
+def trim_transfer(run):
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2))
+    for corner in CORNERS:
+        rows = [line.split() for line in (run / "spec" / "trim" / corner / "taps.txt").read_text().splitlines()]
+        codes = [int(row[0]) for row in rows]
+        levels = [float(row[1]) for row in rows]
+        untrimmed = levels[codes.index(0)]
+        axes[0].plot(codes, [100 * (level / untrimmed - 1) for level in levels], ".-", label=corner)
+        steps = [(upper - lower) / (0.0025 * untrimmed) - 1 for lower, upper in zip(levels, levels[1:])]
+        axes[1].plot(codes[1:], steps, ".-", label=corner)
+    axes[0].set_xlabel("code (steps)")
+    axes[0].set_ylabel("vref against code 00000 (%)")
+    axes[1].set_xlabel("code (steps)")
+    axes[1].set_ylabel("step error (LSB)")
+    for axis in axes:
+        axis.grid(alpha=0.3)
+    axes[0].legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(DOC / "trim_transfer.png", dpi=110)
+
+
 def main():
     run = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "sentry"
     if not (run / "spec" / "values.csv").exists():
@@ -105,11 +126,12 @@ def main():
     trips(run)
     power_up(run)
     loop_gain(run)
+    trim_transfer(run)
 
     # the core's layout, through klayout's own python
     python = os.environ.get("PYTHON_EXE", "python3")
     subprocess.run([python, str(ROOT / "layout" / "plot_bgr_core.py")], check=True)
-    print("wrote doc/trip_temperature.png, doc/power_up.png and doc/loop_gain.png")
+    print("wrote doc/trip_temperature.png, doc/power_up.png, doc/loop_gain.png and doc/trim_transfer.png")
 
 
 if __name__ == "__main__":

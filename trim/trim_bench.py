@@ -66,7 +66,7 @@ def main():
 
     try:
         printed = read_printed(search, ["untrimmed_h_v", "code", "trimmed_h_v", "trimmed_l_v",
-                                             "vref_start_v", "vref_end_v"])
+                                             "vref_start_v", "vref_end_v", "pin_current_na"])
         code = pick_code(printed["untrimmed_h_v"], NOMINAL_H)
         if printed["code"] != code:
             raise TrimError(f"the deck loaded code {printed['code']:g}, not {code}")
@@ -83,6 +83,7 @@ def main():
             "tap_low_pct": 100 * (taps[0] / taps[16] - 1),
             "tap_high_pct": 100 * (taps[-1] / taps[16] - 1),
             "draw_shift_uv": 1e6 * abs(printed["vref_end_v"] - printed["vref_start_v"]),
+            "pin_current_na": printed["pin_current_na"],
         }
     except (MeasureError, TrimError) as error:
         sys.exit(f"trim bench: {error}")

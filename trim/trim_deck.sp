@@ -70,6 +70,7 @@ xshifter vdda vaon 0 rail_ok brown sentry_level_shifter
 
 .control
 save v(vrail) v(rail_ok) v(range_l) v(vdda) v(vref) v(vbg)
+save i(vtrim4) i(vtrim3) i(vtrim2) i(vtrim1) i(vtrim0)
 set wr_singlescale
 set wr_vecnames
 
@@ -206,6 +207,29 @@ let const.trimmed_h_v = fall_h
 let const.trimmed_l_v = fall_l
 echo "trimmed_h_v = $&trimmed_h_v"
 echo "trimmed_l_v = $&trimmed_l_v"
+
+* pull-downs of the trim pins, every pin driven high at the corner's own temperature and supply
+alterparam mode=1
+alterparam b4=1
+alterparam b3=1
+alterparam b2=1
+alterparam b1=1
+alterparam b0=1
+alterparam tguess=@CELSIUS@
+reset
+option temp=@CELSIUS@
+run
+* a measure that finds nothing leaves -1 A, which reads as 1e9 nA
+let pin_current_na = 0
+foreach bit 4 3 2 1 0
+  let drawn = -1
+  meas tran drawn avg i(vtrim$bit) from=1.5u to=1.9u
+  let drawn = -1e9 * drawn
+  if drawn > pin_current_na
+    let pin_current_na = drawn
+  end
+end
+echo "pin_current_na = $&pin_current_na"
 
 * the start-up run again, to show that the mismatch draw survived the temperature changes
 alterparam mode=1
