@@ -4,9 +4,12 @@ onerail-sentry datasheet
 onerail-sentry is a dual-range brown-out monitor for the core rail of an application processor on
 IHP SG13G2. It asserts reset when the rail falls below 1.080 V (range H, 1.2 V rail) or below
 0.810 V (range L, 0.9 V low-voltage point). The falling thresholds are set by a bandgap reference
-and are untrimmed. The analog part runs from VDDA (2.7 to 3.6 V) on sg13_hv devices, and a
-reset-release timer on sg13g2_stdcell in the 1.2 V always-on domain releases the reset 64 or 1024
-clock cycles after the rail is good and the reference is ready.
+and hold within 3 % untrimmed. A five-bit trim of the reference tap, set once at production test,
+brings them within 0.7 % at every corner of process, supply and temperature, and within 1 % for
+every mismatch sample of a 30-seed run. The analog part runs from VDDA
+(2.7 to 3.6 V) on sg13_hv devices, and a reset-release timer on sg13g2_stdcell in the 1.2 V
+always-on domain releases the reset 64 or 1024 clock cycles after the rail is good and the
+reference is ready.
 
 Block diagram
 -------------
@@ -15,14 +18,16 @@ Block diagram
 
    VDDA domain                                                                    VDD_AON domain
    pd --> bias --> bgr_amp --> vbg --> ref_divider --> vref --> comparator --> rail_ok --> shifter --> brown --+
-         (beta      (two-stage  |       (rhigh)       +-> vrdy --> ready --------> ready --> shifter --> unready -+--> timer --> rst_n
-          mult.)     Miller)    +-- bgr_core (npn13G2 8:64, rppd R0 to R3)     ^ bias, start-up off,              ^        ^
-   vrail --> rail_divider (range and hysteresis taps) --> vsense --> comparator   VDDA good, VDD_AON good   clk, long_hold   |
-                                                                                  ready detector hold (open drain) ---------+
+         (beta      (two-stage  |       (rhigh,       +-> vrdy --> ready --------> ready --> shifter --> unready -+--> timer --> rst_n
+          mult.)     Miller)    |        32 trim taps)                          ^ bias, start-up off,     ^        ^
+                                +-- bgr_core (npn13G2 8:64, rppd R0 to R3)     VDDA good, VDD_AON good   clk, long_hold   |
+   trim4..trim0 --> ref_divider tap tree                                        ready detector hold (open drain) ---------+
+   vrail --> rail_divider (range and hysteresis taps) --> vsense --> comparator
 
 The bandgap core sums both branch currents in R0, so VBG = VBE1 + VT ln(8) (R1 + 2 R0) / R3, on an
 8:64 array of separate npn13G2 instances in common centroid. The reference string divides vbg to
-vref (0.600 V). The rail string selects one of four zero-current taps with sg13_hv switches, by
+vref (0.600 V at code 00000), and a five-level tree of sg13_hv switches picks one of its 32 trim
+taps. The rail string selects one of four zero-current taps with sg13_hv switches, by
 range and by the comparator's own output, which gives the hysteresis. The comparator has a PMOS
 input pair. The ready detector flags the reference ready when its tap vrdy, the bias current, the
 bandgap start-up, VDDA and VDD_AON are all good. Two inverting level shifters carry rail_ok and
@@ -63,6 +68,11 @@ Pins
      - input
      - VDDA
      - 1 powers the monitor down and holds reset asserted
+   * - trim4 to trim0
+     - input
+     - VDDA
+     - trim of the reference tap in two's complement, static, 0.25 % of vref a step; each pin
+       has a weak pull-down, so an open pin reads 0
    * - clk
      - input
      - VDD_AON
@@ -112,14 +122,16 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure in this table comes from the final sign-off run (`.ci/run` on a fresh clone of commit
-898e777, `signoff run` on signoff/sentry.toml and signoff/sentry_bgr_core.toml, both SIGNOFF PASS)
-unless its note names another run. The model bench's block runs are part of that run. Min and max are taken over the four corners tt (3.3 V, 27 C), ss_hot (2.7 V,
-125 C), ss_cold (2.7 V, -40 C) and ff_cold (3.6 V, -40 C), with resistors, capacitors and bipolars
-at wcs for the slow and bcs for the fast corners. Typ is tt. The circuit column says what was
-simulated: "schematic" is every block as its hand-written schematic with junction areas and wire
-loads and the bandgap core as its extracted layout; "model" is the real-number model with its
-parameters from block runs at that corner.
+Every figure in this table comes from the final sign-off run (@@RUN@@, `signoff run` on
+signoff/sentry.toml and signoff/sentry_bgr_core.toml, both SIGNOFF PASS) unless its note names
+another run. The model bench's block runs are part of that run. Min and max are taken over the
+four corners tt (3.3 V, 27 C), ss_hot (2.7 V, 125 C), ss_cold (2.7 V, -40 C) and ff_cold (3.6 V,
+-40 C), with resistors, capacitors and bipolars at wcs for the slow and bcs for the fast corners.
+Typ is tt. The trim code is 00000 (pins open) except in the trimmed rows, where the trim bench
+loads the code that it picked at 27 C and 3.3 V. The circuit column says what was simulated:
+"schematic" is every block as its hand-written schematic with junction areas and wire loads and
+the bandgap core as its extracted layout; "model" is the real-number model with its parameters
+from block runs at that corner.
 
 .. list-table::
    :header-rows: 1
@@ -132,122 +144,185 @@ parameters from block runs at that corner.
      - Unit
      - Circuit
      - Notes
-   * - Range H falling trip
+   * - Range H falling trip, untrimmed
      - 1.0760
-     - 1.0793
-     - 1.0854
+     - 1.0795
+     - 1.0857
      - V
      - schematic
      - limit 1.0476 to 1.1124
-   * - Range L falling trip
-     - 0.8066
-     - 0.8094
-     - 0.8140
+   * - Range L falling trip, untrimmed
+     - 0.8068
+     - 0.8096
+     - 0.8142
      - V
      - schematic
      - limit 0.7857 to 0.8343
+   * - Range H falling trip, trimmed, distance from 1.080 V
+     - 0.03
+     - 0.04
+     - 0.18
+     - %
+     - schematic
+     - trim bench; own limit 0.7
+   * - Range L falling trip, trimmed, distance from 0.810 V
+     - 0.03
+     - 0.05
+     - 0.16
+     - %
+     - schematic
+     - trim bench; own limit 0.7
+   * - Trim step
+     - 0.246
+     - 0.250
+     - 0.257
+     - % of vref
+     - schematic
+     - reference string alone
+   * - Trim pin current, pin driven to VDDA
+     - 18.6
+     - 28.7
+     - 34.4
+     - nA
+     - schematic
+     - own limit 100
+   * - Trim step error, worst of 31 steps
+     - 0.0006
+     - 0.0006
+     - 0.029
+     - LSB
+     - schematic
+     - own limit 0.5
    * - Range H hysteresis
-     - 25.3
+     - 26.2
      - 26.9
-     - 26.9
+     - 27.2
      - mV
      - schematic
      - limit 10 to 40
    * - Range L hysteresis
-     - 20.5
+     - 21.0
      - 21.7
-     - 21.7
+     - 21.9
      - mV
      - schematic
      - limit 10 to 40
    * - Range H falling trip, sigma from mismatch
      -
-     - 10.4
+     - 10.6
      -
      - mV
      - schematic
      - tt, 30 seeds; limit 16.2
    * - Range H falling trip, -40 to 125 C span
      -
-     - 4.1
+     - 1.3
      -
      - mV
      - schematic
      - tt; stretch goal 8
    * - Assertion delay, range H, 1.2 to 0.95 V in 100 ns
-     - 0.42
-     - 0.46
-     - 0.57
+     - 0.41
+     - 0.45
+     - 0.56
      - us
      - schematic
      - trip crossing to rst_n low; limit 2
    * - Assertion delay, range L, 0.9 to 0.70 V in 100 ns
      - 0.37
-     - 0.41
-     - 0.51
+     - 0.40
+     - 0.50
      - us
      - schematic
      - limit 2
    * - Reference within 1 %, VDDA 0 to 2.7 V in 10 us
-     - 17.3
-     - 19.7
-     - 22.9
+     - 22.1
+     - 23.0
+     - 27.7
      - us
      - schematic
      - limit 40
    * - Reset release, same ramp
-     - 25.8
-     - 27.4
-     - 31.3
+     - 27.3
+     - 28.3
+     - 32.8
      - us
      - schematic
      - limit 50, 64 cycles
    * - Release after the reference settles, same ramp
-     - 5.7
-     - 7.7
-     - 9.3
+     - 3.5
+     - 5.2
+     - 6.2
      - us
      - schematic
      - at least 0
    * - Bias within 10 %, same ramp
-     - 14.2
-     - 15.5
-     - 17.0
+     - 13.6
+     - 15.1
+     - 17.1
      - us
      - schematic
      - limit 20
    * - Reference error at release, VDDA ramps of 30 and 200 us
-     - 0.11
-     - 0.13
-     - 0.14
+     - 0.05
+     - 0.05
+     - 0.29
      - %
      - schematic
      - own limit 1
+   * - Reference error, VDDA 2.7 to 3.6 V in 1 us and back
+     - 0.67
+     - 0.80
+     - 0.87
+     - %
+     - schematic
+     - own limit 1; reset stays released
+   * - Reference error, VDDA 2.7 to 3.6 V in 100 ns and back
+     - 1.04
+     - 1.13
+     - 1.15
+     - %
+     - schematic
+     - vdda_step bench; reset stays released
+   * - Reference error, VDDA 3.6 to 2.7 V in 30 us and back
+     - 0.24
+     - 0.30
+     - 0.34
+     - %
+     - schematic
+     - own limit 1
+   * - Reference error at release after a 20 us VDDA dip to 1.2 V
+     - 0.01
+     - 0.19
+     - 0.82
+     - %
+     - schematic
+     - vdda_held bench
    * - Bandgap loop phase margin
-     - 65.7
-     - 69.8
-     - 72.5
+     - 59.4
+     - 65.2
+     - 69.7
      - deg
      - schematic
-     - limit 50; unity gain 62 to 112 kHz
+     - limit 50; unity gain 44 to 84 kHz
    * - VDDA current
      -
-     - 10.3
+     - 11.3
      -
      - uA
      - schematic
      - tt only; limit 40
    * - Power-down current
      -
-     - 4.3
+     - 5.0
      -
      - nA
      - schematic
      - tt only; stretch goal 50
    * - vbg at the core's branch balance
      - 1.0383
-     - 1.0418
-     - 1.0476
+     - 1.0419
+     - 1.0477
      - V
      - extracted core
      - core alone
@@ -266,33 +341,40 @@ parameters from block runs at that corner.
      - schematic
      - model bench block run
    * - Ready after VDDA becomes good, first power-up
-     - 12.0
-     - 13.3
-     - 14.7
+     - 12.8
+     - 12.8
+     - 18.1
      - us
      - schematic
      - model bench block run
    * - Ready after pd falls
+     - 11.4
      - 12.8
-     - 14.0
-     - 17.9
+     - 17.8
      - us
      - schematic
      - model bench block run
    * - Model against transistors, range H falling trip
-     - 0.005
-     - 0.27
-     - 0.44
+     - 0.026
+     - 0.048
+     - 0.049
      - mV
      - model
      - limit 5
    * - Model against transistors, range L falling trip
-     - 0.005
-     - 0.08
-     - 0.22
+     - 0.064
+     - 0.120
+     - 0.145
      - mV
      - model
      - limit 5
+   * - Model against transistors, range H at codes 01111 and 10000
+     - 0.025
+     - 0.058
+     - 0.078
+     - mV
+     - model
+     - own limit 5
 
 The range H falling trip over 300 mismatch samples at tt is given under Mismatch below. The
 transistor-level timer rows (VDD_AON rising last, dropping to 0 V, dipping to 0.5 V, and rail
@@ -310,6 +392,141 @@ vdda_droop, vdda_held, slow_ramp, range_change) passes at every corner.
 
    Bandgap loop gain and phase at the four corners (loop bench, schematic with the core
    extracted, final sign-off run).
+
+Trim
+----
+
+The trim moves the comparator's tap along the bottom of the reference string. The string has 32
+taps there, each one whole rhigh unit of 0.25 % of vref, and a five-level tree of sg13_hv pass
+switches connects one of them to the comparator. The tap carries no DC current, so the switches
+add no error, and both falling trips and both rising trips move by the ratio of the tap. The code
+is two's complement with trim4 as the sign. Code 00000 is the untrimmed tap, so blank fuses and
+open pins give the untrimmed monitor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 19 19 19 19
+
+   * - Code
+     - Steps
+     - Tap, tt (%)
+     - Tap, ss_hot (%)
+     - Tap, ff_cold (%)
+     - Range H trip, tt (V)
+   * - 10000
+     - -16
+     - -4.00
+     - -3.93
+     - -4.11
+     - 1.0363
+   * - 11000
+     - -8
+     - -2.00
+     - -1.97
+     - -2.06
+     -
+   * - 11111
+     - -1
+     - -0.25
+     - -0.25
+     - -0.26
+     -
+   * - 00000
+     - 0
+     - 0
+     - 0
+     - 0
+     - 1.0795
+   * - 00001
+     - 1
+     - 0.25
+     - 0.25
+     - 0.26
+     -
+   * - 01000
+     - 8
+     - 2.00
+     - 1.97
+     - 2.06
+     -
+   * - 01111
+     - 15
+     - 3.75
+     - 3.69
+     - 3.86
+     - 1.1200
+
+The tap columns are vref at each code against vref at code 00000, from operating points of the
+reference string alone (trim bench, final sign-off run). The trips at the end codes are the model
+bench's transistor sweep, and the one at 00000 is the trim bench's. The step is 0.250 % at tt and
+0.246 to 0.257 % at the other corners. Every step lies within 0.03 LSB of 0.25 % of the
+untrimmed vref (row trim_dnl), so the transfer is monotonic.
+
+The code is set once in production test at 27 C and a VDDA of 3.3 V. Measure the range H falling
+trip with code 00000, then load
+
+::
+
+   code = round((1.080 V / trip - 1) / 0.0025), held to -16 .. 15
+
+The trim removes every error that does not change with temperature and supply: the spread of
+vbg, the divider ratios and the comparator offset. What is left is the drift from 27 C to the
+temperature of use, the change with supply, the half-step quantisation (0.125 %) and the part of
+the npn mismatch that grows with absolute temperature.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 16 16 20 20
+
+   * - Corner
+     - Code
+     - Range H at 27 C, 3.3 V, untrimmed (V)
+     - Range H, trimmed (V)
+     - Range H error, trimmed (%)
+     - Range L error, trimmed (%)
+   * - tt
+     - 00000
+     - 1.0795
+     - 1.0795
+     - 0.04
+     - 0.05
+   * - ss_hot
+     - 11110
+     - 1.0850
+     - 1.0803
+     - 0.03
+     - 0.03
+   * - ss_cold
+     - 11110
+     - 1.0850
+     - 1.0780
+     - 0.18
+     - 0.16
+   * - ff_cold
+     - 00001
+     - 1.0762
+     - 1.0788
+     - 0.12
+     - 0.14
+
+The trimmed trips are measured at each corner's own temperature and supply, with that corner's
+process and passives (trim bench, schematic with the core extracted, final sign-off run).
+
+Over mismatch. `make trim-mc` ran the trim bench over seeds 1 to 30 at tt with the kit's
+mismatch models on every device (commit fbfef5a, schematic with the core extracted). Each sample
+was trimmed at 27 C and 3.3 V and its trimmed trips were measured at -40 and at 125 C, at 3.3 V.
+A sample runs in one ngspice process, and its vref at 27 C read the same to the microvolt in the
+first and the last run, so the draw held through the changes of temperature. The untrimmed
+range H trips spread from 1.0611 to 1.1017 V and the codes ran from 11000 to 00111. No trimmed
+sample was more than 1.0 % from nominal, and Mismatch below gives the figures beside the runs
+at ss_hot and ff_cold. The trim is set from range H alone, so the range L error also carries the
+mismatch of the rail string's range L ratio. Over the samples the worst step of the transfer was
+0.11 to 0.19 LSB.
+
+.. figure:: trim_transfer.png
+
+   Tap of each code against the untrimmed tap at the four corners, and the error of each step
+   (trim bench, reference string alone, final sign-off run).
 
 Timing
 ------
@@ -339,8 +556,40 @@ of any width either leaves rst_n released or holds it low for a whole new count,
    trip     - - - - - - x - - - - - - - - x (rising trip = falling + hysteresis)
    brown    ___________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______________________
    rst_n    ‾‾‾‾‾‾‾‾‾‾‾\________________________________ ... _/‾
-                       |<- 0.37 to 0.57 us after the crossing
+                       |<- 0.37 to 0.56 us after the crossing
                                            |<-- 66 or 1026 edges -->|
+
+Dip rejection. A rail dip shorter than the comparator and level shifter take to respond leaves
+the reset released, and a longer one asserts it for a whole count. `make dip-sweep` (commit
+fbfef5a, schematic with the core extracted, timer co-simulated) stepped dips with 20 ns edges
+from the good rail to 130 mV under the range H trip (1.2 to 0.95 V) and 110 mV under the range L
+trip (0.9 to 0.70 V), 100 to 1000 ns wide, then bisected to 10 ns. Every dip that asserted held
+the reset for 65.0 to 66.0 clocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 35 35
+
+   * - Range
+     - Corner
+     - Longest dip that leaves reset released
+     - Shortest dip that asserts reset
+   * - H
+     - tt
+     - 280 ns
+     - 290 ns
+   * - H
+     - ss_hot
+     - 280 ns
+     - 290 ns
+   * - H
+     - ss_cold
+     - 350 ns
+     - 360 ns
+   * - L
+     - tt
+     - 240 ns
+     - 250 ns
 
 .. figure:: power_up.png
 
@@ -358,21 +607,46 @@ Supply order. unready stays high until VDDA is above its good level, the bias ru
 start-up has handed over and VDD_AON is good, and the ready detector's open-drain pull-down holds
 rst_n low while VDD_AON is too low for the timer. The benches cover VDDA rising with the rail and
 VDD_AON present (startup, every corner), and VDD_AON rising last, dropping to 0 V and dipping to
-0.5 V (aon_rise, aon_return and aon_dip, tt). With VDDA ramped in 10 us to 2.7 V, reset releases 26 to 31 us after the start of the
-ramp. A VDDA sag below 2.03 to 2.15 V asserts reset. In the model bench's ramp run (VDDA down to
-1.8 V and back at 50 mV/us) ready returned 0.56 to 0.70 us after VDDA was good again, and the
-reset followed one whole count later.
+0.5 V (aon_rise, aon_return and aon_dip, tt). With VDDA ramped in 10 us to 2.7 V, reset releases
+27 to 33 us after the start of the ramp. A VDDA sag below 2.03 to 2.15 V asserts reset. In the
+model bench's ramp run (VDDA down to 1.8 V and back at 50 mV/us) ready returned 0.56 to 0.70 us
+after VDDA was good again, and the reset followed one whole count later.
 
-Power-down. pd high opens both strings, stops the bias and holds reset asserted, and draws 4.3 nA
-at tt. After pd falls, the bias and the bandgap start again, ready returns after 12.8 to 17.9 us,
+At the cold corners. `make aon-corners` ran the VDD_AON drop and dip (aon_drop: VDD_AON falls to
+0 V for 2 us and returns, then dips to 0.5 V for 1 us, each after a whole release) with the timer
+on its sg13g2_stdcell transistors at ss_cold and ff_cold, on commit fbfef5a (schematic with the
+core extracted). Both events passed at both corners. rst_n stayed below 7 mV from 0.2 us after
+each event began until the release, which came 65.4 and 65.1 clocks after unready fell at
+ss_cold and 65.4 and 65.6 clocks at ff_cold. Both returns thus ended in a whole count, so the
+timer needs no clear of its own at these corners.
+
+Power-down. pd high opens both strings, stops the bias and holds reset asserted, and draws 5.0 nA
+at tt. After pd falls, the bias and the bandgap start again, ready returns after 11.4 to 17.8 us,
 and reset releases one count later with the reference settled. vbg is discharged in power-down,
 so the bandgap restarts from zero after a pd pulse (function bench, 3 us pulse, every corner).
 
 Range change. range_l may change under a live rail. The range_change bench (every corner,
 timer co-simulated) changes to range L and back to range H with the rail at 1.2 V, and moves the
 rail between 1.2 and 0.9 V on range L, with reset released throughout. Range H with the rail at
-0.9 V asserts reset 0.34 to 0.46 us after the range edge, and range L again releases it after a
+0.9 V asserts reset 0.33 to 0.45 us after the range edge, and range L again releases it after a
 whole count (66 edges).
+
+Trim pins. The code is meant to be static, loaded from fuses before or while VDDA comes up. A
+code that changes while the monitor runs moves vref at once, by up to 4 %, and the reset then
+follows the rail against the new trip. The range_change bench loads 10000 and then 01111 with
+the rail at 1.2 V on range H and the reset stays released (every corner). Each pin has a weak
+pull-down, a long-channel copy of the bias sink, which draws 19 to 34 nA from a pin driven
+to VDDA (trim bench, row trim_pin_current, at most 100 nA) and nothing in power-down. The pins are read by inverters on a filtered supply, so a
+driven pin draws no other current.
+
+VDDA steps. The reference holds within 1 % of its settled value through a VDDA step from 2.7 to
+3.6 V in 1 us and back (0.67 to 0.87 %), and within 0.34 % through a droop from 3.6 to 2.7 V in
+30 us and back, with the rail good and the reset released throughout (vdda_step and vdda_droop
+benches, every corner). The same step in 100 ns moves vref by 1.04 to 1.15 % for a few
+microseconds, and the reset stays released there too (vdda_step bench). A dip that stops the
+bias asserts the reset through the VDDA-good term. After a 20 us dip to 1.2 V that returns in
+1 us the power-up runs again, and the reset releases with vref within 0.82 % of its settled value
+(vdda_held bench, every corner). Returns faster than that are listed under Not met or not done.
 
 Loading. vrail sees the rail string, about 1.2 MOhm, and 0.1 pF of tap wiring. The hysteresis
 tap switches carry no DC current, so a source resistance of a few ohms adds no trip error. For
@@ -380,6 +654,15 @@ about 10 us after a fast rail edge (0.1 V/us) vref is kicked by up to 2.5 mV thr
 comparator's input pair, which can move the trip up by up to 4 mV, towards an earlier reset
 (schematic, the model bench's transistor sweep at tt before its fine window waited; design
 notes, section "Model, logic bench and flow").
+
+Safe operating area. The sg13_hv model cards carry limits of 3.0 V on VGS, VGD and VDS and 1.6 V
+on VDB and VSB, which the kit's model file switches off. VDDA reaches 3.6 V, so every device
+whose terminals span the supply is past those limits at the top of the supply range. With the
+kit's check on at ff_cold (make soa on commit fbfef5a, schematic with the core extracted), 185
+devices in the start-up and 181 in a run of range and trim changes went past a limit, by up to
+3.67 V against 3.0 V (VGD) and 3.64 V against 1.6 V (VDB), and both runs passed their own checks.
+The design notes, section "Safe operating area", give the counts by terminal pair. The supply
+range stays as specified.
 
 Behavioural model
 -----------------
@@ -389,29 +672,35 @@ RTL inside. It reads a parameter file written by the model bench for one corner 
 
 ::
 
-   vref        = vref0 (1 + a1 dT + a2 dT^2) + psrr (VDDA - VDDA0)
+   vref        = (vref0 (1 + a1 dT + a2 dT^2) + psrr (VDDA - VDDA0)) (1 + step code)
    falling trip = (vref + vos_fall) / k_fall(range)
    rising trip  = (vref + vos_rise) / k_rise(range)
    vos         = vos0 + b1 dT + b2 dT^2 + bv (VDDA - VDDA0)
    delay       = (t_inf + q / overdrive) (1 + c1 dT + c2 dT^2) (1 + cv (VDDA - VDDA0))
 
-with dT the temperature less the corner's. vref comes from the bandgap and reference string run
-alone at -40, 27 and 125 C and at the other end of the supply range, the k ratios from the rail
+with dT the temperature less the corner's and code the trim code from -16 to 15. vref comes from
+the bandgap and reference string run alone at -40, 27 and 125 C and at the other end of the
+supply range, the trim step from operating points of the reference string at codes 10000,
+00000 and 01111, the k ratios from the rail
 string alone, and the offsets and delays from the comparator alone (with its bias and a level
 shifter load) on 0.6 mV/us ramps and 100 ns steps of 10 and 80 mV. The ready behaviour uses the
 VDDA-good thresholds and ready delays of the ramp run in the table above. The model waits the
 first power-up's delay after every return of VDDA, which is longer than the 0.56 to 0.70 us that
-the transistors took after the ramp run's sag to 1.8 V. The model's delay covers the comparator alone (0.31 to 0.40
-us for the 100 ns steps; model, final sign-off run), without the level shifter, divider and
-timer of the transistor rows.
+the transistors took after the ramp run's sag to 1.8 V. The model's delay covers the comparator
+alone (0.31 to 0.40 us for the 100 ns steps; model, final sign-off run), without the level
+shifter, divider and timer of the transistor rows. At codes 01111 and 10000 the model's range H
+trip lies within 0.08 mV of the transistors' at every corner.
 `make model CORNER=ss_hot` runs the bench at one corner and prints the model's trips beside
 the transistors'.
 
 Mismatch
 --------
 
-The trip bench was run with the kit's mismatch models on every device, over fixed seeds, on
-commit 3b93b42 (schematic with the core extracted; the circuits are those of the final run).
+The trip and trim benches were run with the kit's mismatch models on every device, over fixed
+seeds 1 to N, outside CI (schematic with the core extracted). `make mc SAMPLES=300` ran on
+commit 152087a, and the trip and trim benches at ss_hot and ff_cold (`signoff sim
+signoff/sentry.toml trip trim --corner ss_hot,ff_cold --samples 30`) on the same commit. The
+untrimmed falling trips:
 
 .. list-table::
    :header-rows: 1
@@ -427,68 +716,117 @@ commit 3b93b42 (schematic with the core extracted; the circuits are those of the
    * - make mc, tt
      - 300
      - H
-     - 1.0792
-     - 10.1
-     - 1.0513 to 1.1100
+     - 1.0803
+     - 10.2
+     - 1.0545 to 1.1068
      - 0
    * - make mc, tt
      - 300
      - L
-     - 0.8089
-     - 7.5
-     - 0.7884 to 0.8307
+     - 0.8098
+     - 7.6
+     - 0.7905 to 0.8287
      - 0
    * - trip, ss_hot
      - 30
      - H
-     - 1.0849
-     - 13.3
-     - 1.0473 to 1.1126
-     - 2
+     - 1.0868
+     - 13.7
+     - 1.0636 to 1.1155
+     - 1
    * - trip, ss_hot
      - 30
      - L
-     - 0.8132
-     - 9.9
-     - 0.7852 to 0.8335
+     - 0.8146
+     - 10.0
+     - 0.7966 to 0.8357
      - 1
    * - trip, ff_cold
      - 30
      - H
      - 1.0760
-     - 8.4
-     - 1.0545 to 1.0926
+     - 8.6
+     - 1.0602 to 1.0931
      - 0
    * - trip, ff_cold
      - 30
      - L
-     - 0.8063
+     - 0.8065
      - 6.2
-     - 0.7902 to 0.8185
+     - 0.7940 to 0.8188
      - 0
 
-The npn13G2 pair alone (make mc, second step, 300 samples at tt) spreads vbg by 8.9 mV (0.86 %),
-most of the total. At ss_hot the spread grows to 1.2 % of the trip, and 2 of 30 samples fall
-just outside the range H window (by 0.3 and 0.2 mV). The trip is untrimmed. A trim of the
-reference tap, which the specification names as later work, would close that margin.
+The npn13G2 pair alone (make mc, second step, 300 samples at tt) spreads vbg by @@NPN@@, most of
+the total. The npn mismatch moves vbg by a fixed share of VT, so the spread grows with
+temperature, and at ss_hot sample 17 falls outside both 3 % windows (1.1155 V and 0.8357 V).
+
+Trimmed, each sample is trimmed at 27 C and 3.3 V from its own untrimmed range H trip and
+measured at the corner's temperature and supply (the tt rows come from make trim-mc on commit
+fbfef5a, under Trim). The table gives the worst distance from the nominal trip and, in brackets,
+the sigma of the trimmed trip. No trimmed sample is more than 1.0 % from nominal.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 22 22 24
+
+   * - Corner
+     - Samples
+     - Range H, worst error (sigma)
+     - Range L, worst error (sigma)
+     - Samples over 0.7 %, H / L
+   * - tt, 27 to -40 C
+     - 30
+     - 0.56 % (2.6 mV)
+     - 0.81 % (2.1 mV)
+     - 0 / 1
+   * - tt, 27 to 125 C
+     - 30
+     - 0.705 % (3.1 mV)
+     - 0.72 % (2.4 mV)
+     - 1 / 1
+   * - ss_hot
+     - 30
+     - 0.55 % (3.2 mV)
+     - 0.59 % (2.5 mV)
+     - 0 / 0
+   * - ff_cold
+     - 28 of 30
+     - 0.68 % (3.3 mV)
+     - 0.81 % (2.7 mV)
+     - 0 / 2
+
+At ff_cold two samples (18 and 20) gave no trim figure. The operating point of one of their runs
+failed gmin and source stepping, ngspice fell back to its transient operating point, and the
+bench stopped the run, as it does for any such start.
 
 Not met or not done
 -------------------
 
-Every row of the specification is met in the final sign-off run, and the core's configuration
-gives zero DRC errors and an LVS match. The following are open or limited:
+Every row of the specification and every own row is met in the final sign-off run, and the
+core's configuration gives zero DRC errors and an LVS match. The following are open or limited:
 
 - The own script that measures rule LU.b and the wide-metal spacing rules is not written. The
   sign-off drc runs the kit's KLayout deck, whose tables hold those rules, and the project does
   not write a second check of what the sign-off command checks. It stays in signoff/pending.
-- The transistor-level timer rows run at tt only, because the timer on transistors costs about
-  20 s of CPU a simulated microsecond. The same sequences run at every corner with the timer
+- The third range, for the 3.3 V I/O rail, is not built. It stays in signoff/pending.
+- The transistor-level timer rows run at tt in CI, because the timer on transistors costs about
+  20 s of CPU a simulated microsecond. The VDD_AON drop and dip also ran at ss_cold and ff_cold
+  outside CI (Application notes). The same sequences run at every corner with the timer
   co-simulated as its mapped gates.
 - Only the bandgap core is drawn. Every other block is simulated as its schematic with estimated
   wire loads, and the timer's layout exists only as the flow's routed database.
+- Two cases found by a design review are open, and the project's benches do not hold them yet
+  (Design review of the architecture plan, section Review of the trim and the VDDA-step
+  repairs, rows H1 and H2). A VDDA dip to 1.2 or 1.5 V that returns in 0.1 us leaves the
+  bias-present node at the dip's level, so the clamp and the start-up do not run again and vbg
+  overshoots on the return. The project's benches return in 1 us or more. At slow NMOS, fast
+  PMOS and 125 C the reset releases about 0.1 us after vref is within 1 %, and some mismatch
+  samples there release before it. The slowest corner in CI keeps 3.5 us.
+- The sg13_hv devices go past their model cards' voltage limits at the top of the supply range
+  (Application notes).
 - The bandgap start-up flag toggles with VDDA held between 1.4 and 1.8 V. The reset stays held
   there, because the VDDA-good term is low.
-- With mismatch at ss_hot, 2 of 30 samples fall just outside the range H window and 1 outside
-  the range L window (Mismatch above). The specification's rows hold the nominal trip at every
-  corner and the sigma at tt, and both are met.
+- Untrimmed, 1 of 30 mismatch samples at ss_hot falls outside each 3 % window (Mismatch). The
+  specification's rows hold the nominal trip at every corner and the sigma at tt, and both are
+  met. Trimmed, every sample of that run is within 0.6 %.
 - The noise of the reference was not simulated.

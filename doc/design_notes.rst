@@ -324,6 +324,15 @@ Benches
        Newton now converges at the four corners, and the balance point at ff_cold moved from
        1.0386 to 1.0383 V. At the crossing of ff, 3.6 V, 125 C and wcs passives (outside CI)
        the operating point still comes from the fallback, with the same 1.0476 V either way.
+   * - The CI run that landed commit fbfef5a took 37.1 minutes of wall time, over the 30-minute
+       aim.
+     - Not traced. That run's CPU time is not on record. The same commit's .ci/run on a fresh
+       clone with an empty HOME, on 8 otherwise idle cores, took 22.3 minutes of wall and 142
+       CPU-minutes, of which the monitor's spec check took 17.6 minutes and its faults 4.5, so
+       the landing's machine was slower or shared.
+     - None in the project. The README gives the wall and CPU time of the final clean-clone run,
+       and the longest single run (aon_drop, about 12 minutes at tt) is well under the wall
+       budget.
 
 Model, logic bench and flow
 ---------------------------
@@ -595,10 +604,76 @@ share of VT and the reference's spread grows with temperature. At ss_hot samples
 outside the range H window by 0.3 and 0.2 mV, and sample 18 outside the range L window by
 0.5 mV.
 
-The trim answers it. On commit bc28404 the trip bench and the trim bench ran over the same 30
-seeds at ss_hot (`signoff sim signoff/sentry.toml trim trip --corner ss_hot --samples 30`,
-outside CI). Untrimmed, the range H sigma was 13.7 mV and one sample of each range fell outside
-its 3 % window (1.1155 V on range H). Trimmed at 27 C and 3.3 V and measured at 125 C and 2.7 V,
-the range H trip spread by 3.2 mV (one sigma) and no sample was further than 0.56 % from 1.080 V
-on range H or 0.60 % from 0.810 V on range L. The datasheet gives both runs.
+The trim answers it. On commit 152087a the trip and trim benches ran over the same 30 seeds at
+ss_hot and ff_cold (`signoff sim signoff/sentry.toml trip trim --corner ss_hot,ff_cold
+--samples 30`, outside CI), with the amplifier changes of the VDDA-step work in. Untrimmed, the
+range H sigma was 13.7 mV at ss_hot and sample 17 fell outside both 3 % windows (1.1155 V and
+0.8357 V). Trimmed at 27 C and 3.3 V and measured at 125 C and 2.7 V, the range H trip spread by
+3.2 mV (one sigma) and no sample was further than 0.55 % from 1.080 V or 0.59 % from 0.810 V.
+The datasheet gives both runs, with make trim-mc at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - In the trim bench over 30 seeds at ff_cold, samples 18 and 20 stopped with no figure.
+     - One operating point of each failed gmin and source stepping and came from ngspice's
+       transient fallback, which the bench refuses. The settled starts use guesses made for
+       nominal devices, and under mismatch their basin does not reach every sample.
+     - Open. The trip bench gave a figure for all 30 samples at both corners. A start that
+       falls back fails its run with a message, and the other 28 samples are recorded.
+
+Safe operating area
+-------------------
+
+`make soa` ran the startup and range_change benches at ff_cold (3.6 V, -40 C, bcs passives) with
+the kit's safe-operating check on (SWSOA = 1), on commit fbfef5a, with every block schematic and
+the bandgap core extracted. Both benches passed their own checks: the reset released at 26.5 us
+with vref settled 5.9 us earlier, and the range changes and trim codes behaved as in CI. The
+kit's check printed messages for 193 devices in the start-up and 207 in the range change. By the
+solved terminal voltages, 185 and 181 devices went past a limit of their model card (in the
+start-up, one of them is the bench's own bias probe).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 30 30
+
+   * - Terminal pair
+     - Card limit (V)
+     - Devices past it, start-up / range change
+     - Largest (V), start-up / range change
+   * - VGS
+     - 3.0
+     - 76 / 104
+     - 3.61 / 3.63
+   * - VGD
+     - 3.0
+     - 124 / 137
+     - 3.61 / 3.67
+   * - VGB
+     - 3.0
+     - 98 / 113
+     - 3.61 / 3.64
+   * - VDS
+     - 3.0
+     - 74 / 81
+     - 3.61 / 3.64
+   * - VDB
+     - 1.6
+     - 118 / 120
+     - 3.61 / 3.64
+   * - VSB
+     - 1.6
+     - 11 / 9
+     - 3.35 / 3.60
+
+Every block has such devices: the power-down switches and clamps, the inverters of the start-up,
+ready detector and trim code, the tree switches whose gates sit at VDDA over a tap at 0.6 V, and
+the VDDA side of both level shifters. A supply of 3.6 V is itself past the 3.0 V limits, and a
+drain more than 1.6 V above its body is past the VDB limit at every supply in the range. The
+specification's supply range is kept, and the limits are recorded here and in the datasheet as
+found. No device was resized for them.
 

@@ -326,8 +326,9 @@ requirements and the first cut's figures. The rows below are those that this wor
        unprogrammed part would run 4 % low, outside the 3 % window on every range.
      - high
      - Code 00000 is the untrimmed tap and trim4 is the sign. Each trim pin has a weak pull-down
-       (20 to 50 nA at 3.6 V) that holds an open pin at 0.
-     - every whole-monitor bench leaves the trim pins open; the trim bench's transfer gives the
+       that holds an open pin at 0.
+     - every whole-monitor bench leaves the trim pins open; own row trim_pin_current (at most
+       100 nA into a pin driven high, every corner); the trim bench's transfer gives the
        tap of each code
    * - E2
      - The trim search over 30 samples, a third range in the trip and sigma runs and drawn blocks
