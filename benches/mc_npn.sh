@@ -21,7 +21,9 @@ bandgap npn mismatch
 .lib $models/cornerCAP.lib cap_typ
 .lib $models/cornerHBT.lib hbt_typ_mismatch
 .temp 27
-.option method=gear reltol=1e-4
+* the sign-off runs' options. without gmin and the node capacitance, seed 51 stopped with
+* 'timestep too small' at node pdb as the bias started
+.option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 rshunt=1e12 itl1=400 gmin=1e-11 cshunt=1e-14
 .include $root/analog/sentry_bias.sp
 .include $root/analog/sentry_bgr_core.sp
 .include $root/analog/sentry_bgr_amp.sp

@@ -625,6 +625,12 @@ The datasheet gives both runs, with make trim-mc at tt.
        nominal devices, and under mismatch their basin does not reach every sample.
      - Open. The trip bench gave a figure for all 30 samples at both corners. A start that
        falls back fails its run with a message, and the other 28 samples are recorded.
+   * - make mc SAMPLES=300 failed in its second step, the npn13G2 mismatch run of the bandgap
+       alone, with one of 300 samples below zero and a sigma of 118 mV.
+     - Seed 51 stopped with 'timestep too small' at node pdb 9.4 us into its VDDA ramp, and the
+       script counts a sample that did not finish as failed. Its deck ran with gear integration
+       and reltol alone, without the gmin and node capacitance of the sign-off runs.
+     - The deck takes the sign-off runs' options. All 300 samples then ran (vbg sigma 8.9 mV).
 
 Safe operating area
 -------------------
