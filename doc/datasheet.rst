@@ -122,10 +122,10 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure in this table comes from the final sign-off run (@@RUN@@, `signoff run` on
-signoff/sentry.toml and signoff/sentry_bgr_core.toml, both SIGNOFF PASS) unless its note names
-another run. The model bench's block runs are part of that run. Min and max are taken over the
-four corners tt (3.3 V, 27 C), ss_hot (2.7 V, 125 C), ss_cold (2.7 V, -40 C) and ff_cold (3.6 V,
+Every figure in this table comes from the final sign-off run (`.ci/run` on a fresh clone of
+commit 2739393 with an empty HOME, `signoff run` on signoff/sentry.toml and
+signoff/sentry_bgr_core.toml, both SIGNOFF PASS) unless its note names another run. The model
+bench's block runs are part of that run. Min and max are taken over the four corners tt (3.3 V, 27 C), ss_hot (2.7 V, 125 C), ss_cold (2.7 V, -40 C) and ff_cold (3.6 V,
 -40 C), with resistors, capacitors and bipolars at wcs for the slow and bcs for the fast corners.
 Typ is tt. The trim code is 00000 (pins open) except in the trimmed rows, where the trim bench
 loads the code that it picked at 27 C and 3.3 V. The circuit column says what was simulated:
@@ -697,7 +697,7 @@ Mismatch
 --------
 
 The trip and trim benches were run with the kit's mismatch models on every device, over fixed
-seeds 1 to N, outside CI (schematic with the core extracted). `make mc SAMPLES=300` ran on
+seeds from 1, outside CI (schematic with the core extracted). `make mc SAMPLES=300` ran on
 commit 152087a, and the trip and trim benches at ss_hot and ff_cold (`signoff sim
 signoff/sentry.toml trip trim --corner ss_hot,ff_cold --samples 30`) on the same commit. The
 untrimmed falling trips:
@@ -756,8 +756,10 @@ untrimmed falling trips:
      - 0.7940 to 0.8188
      - 0
 
-The npn13G2 pair alone (make mc, second step, 300 samples at tt) spreads vbg by @@NPN@@, most of
-the total. The npn mismatch moves vbg by a fixed share of VT, so the spread grows with
+The npn13G2 pair alone (make mc's second step, `sh benches/mc_npn.sh 300`, bandgap schematic
+with mismatch on the npn13G2 instances only, at tt) spreads vbg by 8.9 mV (0.86 % of a mean of
+1.0420 V), most of the total. That step ran on commit 2739393, because on 152087a one seed
+stopped with 'timestep too small' (design notes, section "Mismatch at the corners"). The npn mismatch moves vbg by a fixed share of VT, so the spread grows with
 temperature, and at ss_hot sample 17 falls outside both 3 % windows (1.1155 V and 0.8357 V).
 
 Trimmed, each sample is trimmed at 27 C and 3.3 V from its own untrimmed range H trip and
@@ -829,4 +831,6 @@ core's configuration gives zero DRC errors and an LVS match. The following are o
 - Untrimmed, 1 of 30 mismatch samples at ss_hot falls outside each 3 % window (Mismatch). The
   specification's rows hold the nominal trip at every corner and the sigma at tt, and both are
   met. Trimmed, every sample of that run is within 0.6 %.
+- Under mismatch at ff_cold, 2 of 30 trim runs stopped because one of their operating points
+  came only from ngspice's transient fallback (Mismatch). Their trimmed figures are missing.
 - The noise of the reference was not simulated.

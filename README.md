@@ -66,12 +66,12 @@ bench that includes the core simulates its extracted netlist.
 
 ## Results
 
-The figures below come from `make test` run by `.ci/run` on a fresh clone of @@RUN@@ with an
-empty HOME (`signoff run` on signoff/sentry.toml, then on signoff/sentry_bgr_core.toml). Both
-configurations end with SIGNOFF PASS, and the five planted faults are caught. The whole run took
-@@CITIME@@ on 8 cores. Every block is simulated as its schematic, with junction areas and
-estimated wire loads, except the bandgap core, which is its extracted layout in every bench that
-contains it. The sign-off command prints the monitor's rows as "met on the schematic" because
+The figures below come from `make test` run by `.ci/run` on a fresh clone of commit 2739393
+with an empty HOME (`signoff run` on signoff/sentry.toml, then on signoff/sentry_bgr_core.toml).
+Both configurations end with SIGNOFF PASS, and the five planted faults are caught. The whole run
+took 21.8 minutes of wall time and 137 CPU-minutes (user plus system) on 8 cores. Every block is
+simulated as its schematic, with junction areas and estimated wire loads, except the bandgap
+core, which is its extracted layout in every bench that contains it. The sign-off command prints the monitor's rows as "met on the schematic" because
 that configuration is of kind models. The timer is its mapped gate netlist co-simulated in
 Icarus, except in the aon and dip rows, which run it as sg13g2_stdcell transistors at tt. The
 trip and trim rows are untrimmed (code 00000) except the trimmed errors. The table gives the
@@ -131,7 +131,7 @@ every failure is on the pending list in `signoff/pending`.
 ```
 make sim     # whole monitor at tt, prints its figures
 make test    # the test command: timer netlists, reference string, unit tests, core layout and
-             # extraction, then signoff run on every configuration in signoff/
+             # extraction, then signoff run on each configuration at the top of signoff/
 ```
 
 A first run needs nothing built before. On a fresh clone of commit 152087a with an empty HOME,
@@ -180,29 +180,29 @@ gmin of 1e-11 S and 10 fF on every node, without which whole-monitor runs could 
 
 | bench | simulated circuit | timer | wall time at tt |
 |---|---|---|---|
-| function | monitor from a VDDA ramp: release, brown-outs on both ranges, VDDA dip, pd | co-simulated | 94 s |
-| trip | analog path from bias to level shifter, rail swept on both ranges | none | 39 s |
-| step | monitor, settled, 100 ns rail steps on both ranges | co-simulated | 30 s |
-| startup | monitor, 10 us VDDA ramp at 2.7 V | co-simulated | 41 s |
-| loop | bias, amplifier, core and reference string, loop broken at the inputs | none | 6 s |
-| iq | monitor, settled, running and powered down | co-simulated | 33 s |
-| drift | analog path from bias to level shifter, over temperature | none | 57 s |
-| slow_ramp | monitor, VDDA ramps of 30 and 200 us | co-simulated | 172 s |
-| vdda_droop | monitor, settled, VDDA 3.6 to 2.7 V in 30 us and back, three cases | co-simulated | 124 s |
-| vdda_step | monitor, settled, VDDA 2.7 to 3.6 V and back in 1 us and in 100 ns | co-simulated | 59 s |
-| vdda_held | monitor, VDDA held at 1.0, 1.5 and 2.0 V, then a dip to 1.2 V | co-simulated | 96 s |
-| range_change | monitor, settled, range_l changed at 1.2 and 0.9 V, trim codes loaded at 1.2 V | co-simulated | 44 s |
-| aon_rise | monitor, settled, VDD_AON rising last | transistors | 276 s |
-| aon_drop | monitor, settled, VDD_AON dropping to 0 V and returning, then dipping to 0.5 V | transistors | 730 s |
-| dips_short | monitor, settled, range H rail dips of 0.2 and 0.35 us | transistors | 518 s |
-| dips_long | monitor, settled, range H rail dips of 0.5 and 1 us | transistors | 719 s |
-| model | bandgap, reference string, ready detector, rail string and comparator alone, the analog path's falling trips, and the model in Icarus | none | 163 s |
-| trim | analog path at 27 C and at the corner, then the reference string alone at 32 codes | none | 66 s |
+| function | monitor from a VDDA ramp: release, brown-outs on both ranges, VDDA dip, pd | co-simulated | 89 s |
+| trip | analog path from bias to level shifter, rail swept on both ranges | none | 40 s |
+| step | monitor, settled, 100 ns rail steps on both ranges | co-simulated | 24 s |
+| startup | monitor, 10 us VDDA ramp at 2.7 V | co-simulated | 38 s |
+| loop | bias, amplifier, core and reference string, loop broken at the inputs | none | 5 s |
+| iq | monitor, settled, running and powered down | co-simulated | 32 s |
+| drift | analog path from bias to level shifter, over temperature | none | 54 s |
+| slow_ramp | monitor, VDDA ramps of 30 and 200 us | co-simulated | 164 s |
+| vdda_droop | monitor, settled, VDDA 3.6 to 2.7 V in 30 us and back, three cases | co-simulated | 121 s |
+| vdda_step | monitor, settled, VDDA 2.7 to 3.6 V and back in 1 us and in 100 ns | co-simulated | 55 s |
+| vdda_held | monitor, VDDA held at 1.0, 1.5 and 2.0 V, then a dip to 1.2 V | co-simulated | 95 s |
+| range_change | monitor, settled, range_l changed at 1.2 and 0.9 V, trim codes loaded at 1.2 V | co-simulated | 36 s |
+| aon_rise | monitor, settled, VDD_AON rising last | transistors | 235 s |
+| aon_drop | monitor, settled, VDD_AON dropping to 0 V and returning, then dipping to 0.5 V | transistors | 712 s |
+| dips_short | monitor, settled, range H rail dips of 0.2 and 0.35 us | transistors | 479 s |
+| dips_long | monitor, settled, range H rail dips of 0.5 and 1 us | transistors | 698 s |
+| model | bandgap, reference string, ready detector, rail string and comparator alone, the analog path's falling trips, and the model in Icarus | none | 133 s |
+| trim | analog path at 27 C and at the corner, with the trim pins driven high once, then the reference string alone at 32 codes | none | 70 s |
 | logic | model and timer RTL, and the mapped gates with the kit's cell models, in Icarus | RTL and gates | under 1 s |
-| flow | the timer through OpenROAD-flow-scripts, ihp-sg13g2, from the committed netlist | routed | 53 s |
+| flow | the timer through OpenROAD-flow-scripts, ihp-sg13g2, from the committed netlist | routed | 50 s |
 | bgr_core | extracted core with the amplifier inputs as load, branch balance | none | under 10 s |
 
 The wall times are those of single-thread runs in the CI run named under Results, with eight
 runs sharing eight cores. The model bench runs its ramp run beside its block runs, two ngspice
-processes at a time. In that run the monitor's spec check took @@SPECTIME@@ and its planted
-faults @@FAULTTIME@@.
+processes at a time. In that run the monitor's spec check took 16.9 minutes and its planted
+faults 4.7 minutes.
