@@ -114,6 +114,16 @@ and its layout measures 14774 um2. The planted faults are a wrong tap length in 
 release compare one count short (fails the logic bench), two swapped bits in the trim tree's
 generator (fails trim_dnl) and one Q1 base left open in the layout script (fails LVS).
 
+Runs outside CI are recorded in the datasheet, failures too. The main ones: `make trim-mc` (30
+seeds at tt, trimmed at 27 C and measured at -40 and 125 C, commit fbfef5a) kept every sample
+within 1.0 % of nominal, with the worst at 0.705 % on range H and 0.81 % on range L. `make mc
+SAMPLES=300` (commit 152087a) gave a range H sigma of 10.2 mV with no sample outside 3 %, and its
+npn step failed on one seed until its deck took the sign-off options (commit 2739393). Over 30
+seeds at ss_hot one untrimmed sample fell outside each 3 % window and every trimmed one stayed
+within 0.6 %, and at ff_cold 2 of 30 trim runs stopped on an operating point that came from
+ngspice's transient fallback. `make dip-sweep`, `make aon-corners` and `make soa` ran on commit
+fbfef5a.
+
 The specification asks for an own script that measures rule LU.b and the wide-metal spacing
 rules. It is not written. The sign-off drc runs the kit's KLayout deck, whose tables hold those
 rules, and the project writes no second check of what the sign-off command checks. That part of
