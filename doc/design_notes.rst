@@ -620,8 +620,8 @@ The datasheet gives both runs, with make trim-mc at tt.
      - Cause
      - Fix
    * - In the trim bench over 30 seeds at ff_cold, samples 18 and 20 stopped with no figure.
-     - One operating point of each failed gmin and source stepping and came from ngspice's
-       transient fallback, which the bench refuses. The settled starts use guesses made for
+     - One operating point of sample 18 and two of sample 20 failed gmin and source stepping
+       and came from ngspice's transient fallback, which the bench refuses. The settled starts use guesses made for
        nominal devices, and under mismatch their basin does not reach every sample.
      - Open. The trip bench gave a figure for all 30 samples at both corners. A start that
        falls back fails its run with a message, and the other 28 samples are recorded.
@@ -630,7 +630,8 @@ The datasheet gives both runs, with make trim-mc at tt.
      - Seed 51 stopped with 'timestep too small' at node pdb 9.4 us into its VDDA ramp, and the
        script counts a sample that did not finish as failed. Its deck ran with gear integration
        and reltol alone, without the gmin and node capacitance of the sign-off runs.
-     - The deck takes the sign-off runs' options. All 300 samples then ran (vbg sigma 8.9 mV).
+     - The deck takes the sign-off runs' options. `sh benches/mc_npn.sh 300` on commit 2739393
+       then ran all 300 samples (vbg sigma 8.9 mV, bandgap schematic at tt).
 
 Safe operating area
 -------------------
