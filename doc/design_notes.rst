@@ -332,7 +332,9 @@ Benches
        the landing's machine was slower or shared.
      - None in the project. The README gives the wall and CPU time of the final clean-clone run,
        and the longest single run (aon_drop, about 12 minutes at tt) is well under the wall
-       budget.
+       budget. Two clean-clone runs of the same circuits and benches (commits 2739393 and
+       1e04973, which differ in documents only) took 21.8 and 24.2 minutes of wall and 137 and
+       151 CPU-minutes with equal figures, so the time of one run varies by about a tenth here.
 
 Model, logic bench and flow
 ---------------------------
