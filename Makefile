@@ -2,10 +2,10 @@ SIGNOFF ?= signoff
 PYTHON_EXE ?= python3
 CONFIG := signoff/sentry.toml
 CORE_CONFIG := signoff/sentry_bgr_core.toml
-CORNERS := tt ss_hot ss_cold ff_cold
+CORNERS := tt ss_hot ss_cold ff_cold sf_hot
 CORNER ?= tt
 
-.PHONY: all test sim trip mc trim-mc crossings function-cells timer timer-netlist model layout layout-image core-netlist drc lvs pex corner-name signoff-run reference-divider aon-corners soa dip-sweep
+.PHONY: all test sim trip mc startup-mc trim-mc crossings function-cells timer timer-netlist model layout layout-image core-netlist drc lvs pex corner-name signoff-run reference-divider aon-corners soa dip-sweep
 
 all: timer
 
@@ -35,11 +35,17 @@ trip: corner-name core-netlist
 function-cells: core-netlist
 	bash benches/function_cells.sh
 
-# whole mismatch at tt over fixed seeds 1 to SAMPLES, then the npn pair alone
+# whole mismatch at CORNER over fixed seeds 1 to SAMPLES, then at tt the npn pair alone
 SAMPLES ?= 30
-mc: core-netlist
-	$(SIGNOFF) sim $(CONFIG) trip --corner tt --samples $(SAMPLES) --out build/mc
-	sh benches/mc_npn.sh $(SAMPLES)
+JOBS ?= $(shell nproc)
+mc: corner-name core-netlist
+	$(SIGNOFF) sim $(CONFIG) trip --corner $(CORNER) --samples $(SAMPLES) --out build/mc_$(CORNER)
+	@if [ "$(CORNER)" = tt ]; then sh benches/mc_npn.sh $(SAMPLES); \
+	else echo "the npn-only step runs at tt alone, where the trip sigma is specified"; fi
+
+# power-up bench over fixed seeds 1 to SAMPLES at sf_hot and ss_hot, outside CI
+startup-mc: timer-netlist core-netlist
+	$(SIGNOFF) sim $(CONFIG) startup --corner sf_hot,ss_hot --samples $(SAMPLES) --out build/startup_mc -j $(JOBS)
 
 # trim search over fixed seeds at tt, trimmed at 27 C and measured at -40 and 125 C
 trim-mc: core-netlist

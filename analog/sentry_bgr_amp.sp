@@ -1,4 +1,4 @@
-.subckt sentry_bgr_amp vdda vss pd vbp vbn vinm vinp vbg bgok
+.subckt sentry_bgr_amp vdda vss pd vbp vbn bias_off vdda_low vinm vinp vbg bgok
 
 * tail, six unit legs
 * six legs keep the unity-gain frequency with the 3.4 pF miller capacitor
@@ -110,18 +110,28 @@ xinv4p bgok dlyb vdda vdda sg13_hv_pmos w=1u l=0.5u as=0.4p ad=0.4p ps=2.8u pd=2
 xinv4n bgok dlyb vss vss sg13_hv_nmos w=1u l=0.5u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 
 * bias present
-* bpok charges slowly and keeps the output off for 2 to 5 us after the bias starts. it has
-* no keeper and follows vdda down through xbpu, so a vdda dip that stops the bias reruns
-* the clamp, start-up and bgok delay on the return.
+* bpok charges slowly and keeps the output off for 2 to 5 us after the bias starts. it is
+* emptied by pd and whenever the bias current is missing (bias_off), and follows vdda down
+* through xbpu, so a vdda dip that stops the bias reruns the clamp, start-up and bgok delay
+* on the return.
 xbpu bpok vbp vdda vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 xbpd bpok pd vss vss sg13_hv_nmos w=1u l=0.5u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xbpd_bias bpok bias_off vss vss sg13_hv_nmos w=1u l=0.5u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 xbpc bpok vss cap_cmim w=15e-6 l=15e-6
 
-* bpok buffer on vdda, threshold below half supply
+* bpok buffer on vdda, threshold below half supply, and vdda low
 * a fast vdda rise leaves bpok behind, and read straight by the clamp it turned the output
 * device off. through the buffer it still reads as bias present.
+* the first stage is a nand with vdda_low_b, so while vdda is below the ready detector's
+* vdda-good threshold the clamp holds the output device off and vbg falls. without it the bias
+* kept running at 1.5 V with bpok charged, n1 sat 0.75 V below vdda through the dip, and a
+* 0.1 us return to 3.3 V put 2.5 V on the output device's gate and vbg at up to 3.5 V.
+xvlowp vdda_low_b vdda_low vdda vdda sg13_hv_pmos w=1u l=1u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xvlown vdda_low_b vdda_low vss vss sg13_hv_nmos w=1u l=1u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 xbuf1p bpok_b bpok vdda vdda sg13_hv_pmos w=0.5u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-xbuf1n bpok_b bpok vss vss sg13_hv_nmos w=1u l=1u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xbuf1q bpok_b vdda_low_b vdda vdda sg13_hv_pmos w=0.5u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xbuf1n bpok_b bpok buf1s vss sg13_hv_nmos w=1u l=1u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xbuf1m buf1s vdda_low_b vss vss sg13_hv_nmos w=1u l=0.5u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 xbuf2p bpok_buffered bpok_b vdda vdda sg13_hv_pmos w=1u l=0.5u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 xbuf2n bpok_buffered bpok_b vss vss sg13_hv_nmos w=1u l=0.5u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 

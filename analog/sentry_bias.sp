@@ -1,4 +1,4 @@
-.subckt sentry_bias vdda vss pd pdb vbp vbn
+.subckt sentry_bias vdda vss pd pdb vbp vbn bias_off
 
 * pd inverter
 xinvp pdb pd vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.8p ad=0.8p ps=4.8u pd=4.8u
@@ -17,18 +17,20 @@ xrs rs vss vss rppd w=0.5e-6 l=640e-6
 * start-up
 * the pull-up has its gate on vss, because a gate on vbn coupled vdda slew into the bias.
 * the four sinks outrun it 1.5 times at ff, -40 C and 3.6 V, where it is strongest.
+* bias_off stays high while the bias current is missing, and the bandgap amplifier reads it
+* to rerun its power-up sequence.
 xsu1 su1 pd vdda vdda sg13_hv_pmos w=0.45u l=1u as=0.18p ad=0.18p ps=1.7u pd=1.7u
-xsu2 st vss su1 vdda sg13_hv_pmos w=0.45u l=100u as=0.18p ad=0.18p ps=1.7u pd=1.7u
-xsd1 st vbn vss vss sg13_hv_nmos w=1u l=4u as=0.4p ad=0.4p ps=2.8u pd=2.8u
-xsd2 st vbn vss vss sg13_hv_nmos w=1u l=4u as=0.4p ad=0.4p ps=2.8u pd=2.8u
-xsd3 st vbn vss vss sg13_hv_nmos w=1u l=4u as=0.4p ad=0.4p ps=2.8u pd=2.8u
-xsd4 st vbn vss vss sg13_hv_nmos w=1u l=4u as=0.4p ad=0.4p ps=2.8u pd=2.8u
-xsn vbp st vbn vss sg13_hv_nmos w=1u l=1u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xsu2 bias_off vss su1 vdda sg13_hv_pmos w=0.45u l=100u as=0.18p ad=0.18p ps=1.7u pd=1.7u
+xsd1 bias_off vbn vss vss sg13_hv_nmos w=1u l=4u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xsd2 bias_off vbn vss vss sg13_hv_nmos w=1u l=4u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xsd3 bias_off vbn vss vss sg13_hv_nmos w=1u l=4u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xsd4 bias_off vbn vss vss sg13_hv_nmos w=1u l=4u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xsn vbp bias_off vbn vss sg13_hv_nmos w=1u l=1u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 
 * power-down clamps
 xpdp vbp pdb vdda vdda sg13_hv_pmos w=1u l=0.5u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 xpdn vbn pd vss vss sg13_hv_nmos w=1u l=0.5u as=0.4p ad=0.4p ps=2.8u pd=2.8u
-xpds st pd vss vss sg13_hv_nmos w=1u l=0.5u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xpds bias_off pd vss vss sg13_hv_nmos w=1u l=0.5u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 
 Cwire_vbp vbp vdda 0.3p
 Cwire_vbn vbn vss 0.3p

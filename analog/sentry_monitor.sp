@@ -2,8 +2,8 @@
 .subckt sentry_monitor vdda vaon vss vrail range_l pd trim4 trim3 trim2 trim1 trim0 clk long_hold rst_n
 
 * bias and reference
-xbias vdda vss pd pdb vbp vbn sentry_bias
-xbandgap vdda vss pd vbp vbn vbg bgok sentry_bandgap
+xbias vdda vss pd pdb vbp vbn bias_off sentry_bias
+xbandgap vdda vss pd vbp vbn bias_off vdda_low vbg bgok sentry_bandgap
 xrefdiv vdda vss vbg pd pdb vbn trim4 trim3 trim2 trim1 trim0 vref vrdy sentry_ref_divider
 
 * rail sense
@@ -11,7 +11,7 @@ xraildiv vdda vss vrail pdb range_l rail_ok vsense sentry_rail_divider
 xcomparator vdda vss pd vbp vbn vsense vref rail_ok sentry_comparator
 
 * ready qualifier
-xready vdda vss vaon pd vbp vbn vrdy bgok ready rst_n sentry_ready
+xready vdda vss vaon pd vbp vbn vrdy bgok ready rst_n vdda_low sentry_ready
 
 * into the always-on domain
 xshift_brown vdda vaon vss rail_ok brown sentry_level_shifter

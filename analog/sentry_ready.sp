@@ -1,4 +1,4 @@
-.subckt sentry_ready vdda vss vaon pd vbp vbn vrdy bgok ready hold
+.subckt sentry_ready vdda vss vaon pd vbp vbn vrdy bgok ready hold vdda_low
 
 * threshold inverters, each starved by two bias legs in series (i_u / 2)
 * the long 0.5 um inputs run at about 0.3 V overdrive, where the mobility term of
@@ -8,9 +8,11 @@ xleg_rdy_top leg_rdy vbp vdda vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8
 xleg_rdy thr_rdy vbp leg_rdy vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 xin_rdy thr_rdy vrdy vss vss sg13_hv_nmos w=0.5u l=17u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 
+* vdda_low, high while vdda is below its good threshold, also empties the bandgap
+* amplifier's bias-present node
 xleg_vdda_top leg_vdda vbp vdda vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
-xleg_vdda thr_vdda vbp leg_vdda vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
-xin_vdda thr_vdda vdda_tap vss vss sg13_hv_nmos w=0.5u l=20u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xleg_vdda vdda_low vbp leg_vdda vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xin_vdda vdda_low vdda_tap vss vss sg13_hv_nmos w=0.5u l=20u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 
 xleg_aon_top leg_aon vbp vdda vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 xleg_aon thr_aon vbp leg_aon vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
@@ -18,14 +20,14 @@ xin_aon thr_aon vaon vss vss sg13_hv_nmos w=0.5u l=14u as=0.2p ad=0.2p ps=1.8u p
 
 * vdda tap with hysteresis, 10 Mohm of rhigh
 * tap ratio 0.413 rising and 0.433 falling. the hysteresis segment is shorted while
-* thr_vdda is high (vdda low).
+* vdda_low is high (vdda low).
 .param width=0.5u ltotal=3700u krise=0.413 kfall=0.433
 .param lhyst={(kfall-krise)*ltotal/(1-krise)} lbottom={kfall*ltotal-lhyst} ltop={ltotal-lbottom-lhyst}
 xstring_switch string_top pd vdda vdda sg13_hv_pmos w=1u l=0.4u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 xtop string_top vdda_tap vss rhigh w={width} l={ltop}
 xbottom vdda_tap hyst vss rhigh w={width} l={lbottom}
 xhyst hyst vss vss rhigh w={width} l={lhyst}
-xhyst_switch hyst thr_vdda vss vss sg13_hv_nmos w=0.5u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xhyst_switch hyst vdda_low vss vss sg13_hv_nmos w=0.5u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 
 * and of the three thresholds and the bias
 * two bias legs (2 i_u) are steered through three series switches into an rhigh
@@ -35,14 +37,14 @@ xhyst_switch hyst thr_vdda vss vss sg13_hv_nmos w=0.5u l=1u as=0.2p ad=0.2p ps=1
 xleg_steer steer1 vbp vdda vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 xleg_steer_second steer1 vbp vdda vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 xswitch_rdy steer2 thr_rdy steer1 vdda sg13_hv_pmos w=1u l=1u as=0.4p ad=0.4p ps=2.8u pd=2.8u
-xswitch_vdda steer3 thr_vdda steer2 vdda sg13_hv_pmos w=1u l=1u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xswitch_vdda steer3 vdda_low steer2 vdda sg13_hv_pmos w=1u l=1u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 xswitch_aon good thr_aon steer3 vdda sg13_hv_pmos w=1u l=1u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 xpull good vss vss rhigh w={width} l=3000u
 
 * fast pull-downs on good, one a threshold
 * the rhigh pull-down alone needs 2.5 us, too slow to clear the timer on a short vdd_aon dip
 xfast_rdy good thr_rdy vss vss sg13_hv_nmos w=0.5u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-xfast_vdda good thr_vdda vss vss sg13_hv_nmos w=0.5u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xfast_vdda good vdda_low vss vss sg13_hv_nmos w=0.5u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 xfast_aon good thr_aon vss vss sg13_hv_nmos w=0.5u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 
 * output logic, low-threshold inverter on good
@@ -51,13 +53,35 @@ xngood good_b good vss vss sg13_hv_nmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=
 xpbgok bgok_b bgok vdda vdda sg13_hv_pmos w=1u l=0.4u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 xnbgok bgok_b bgok vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 
-* ready = nor(good_b, bgok_b, pd)
+* qual = nor(good_b, bgok_b, pd)
 xpnor1 nor1 good_b vdda vdda sg13_hv_pmos w=2u l=0.4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 xpnor2 nor2 bgok_b nor1 vdda sg13_hv_pmos w=2u l=0.4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
-xpnor3 ready pd nor2 vdda sg13_hv_pmos w=2u l=0.4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
-xnnor1 ready good_b vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-xnnor2 ready bgok_b vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-xnnor3 ready pd vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xpnor3 qual pd nor2 vdda sg13_hv_pmos w=2u l=0.4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xnnor1 qual good_b vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xnnor2 qual bgok_b vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xnnor3 qual pd vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xpqual qual_b qual vdda vdda sg13_hv_pmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xnqual qual_b qual vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+
+* settle delay of the reference, one bias leg into 1.2 pF
+* the flag at 88 to 94 % of vbg rises while the loop still has its last 10 % to close, which
+* takes up to 7 us at sf, 125 C. sdly charges while vrdy is above its threshold and bgok is
+* high, and crosses its inverter 5 to 7 us later, so ready follows the settled reference.
+* either flag empties the capacitor within 0.1 us and restarts the delay. the vdda and
+* vdd_aon terms clear ready through qual at once and add no delay on their return, since a
+* vdda dip that stops the reference also clears bgok.
+xsdu sdly vbp vdda vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xsdd_rdy sdly thr_rdy vss vss sg13_hv_nmos w=1u l=0.5u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xsdd_bgok sdly bgok_b vss vss sg13_hv_nmos w=1u l=0.5u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xsdc sdly vss cap_cmim w=28e-6 l=28e-6
+xpsdly sdly_b sdly vdda vdda sg13_hv_pmos w=1u l=1u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xnsdly sdly_b sdly vss vss sg13_hv_nmos w=1u l=1u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+
+* ready = nor(qual_b, sdly_b)
+xprdy1 rdy1 qual_b vdda vdda sg13_hv_pmos w=2u l=0.4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xprdy2 ready sdly_b rdy1 vdda sg13_hv_pmos w=2u l=0.4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xnrdy1 ready qual_b vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xnrdy2 ready sdly_b vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 
 * reset hold, open drain on rst_n
 * below about 0.7 V of vdd_aon the level shifter cannot drive unready, while the timer's

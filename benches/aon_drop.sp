@@ -13,6 +13,11 @@ Vaon aon_src 0 pwl(0 0 0.1u 0 0.6u {vdd_aon} 8u {vdd_aon} 9u 0 11u 0 12u {vdd_ao
 Vrail rail_src 0 1.2
 
 .control
+* the start is a power-up: ngspice's transient operating point, set here, runs 80 us from
+* 0 V on every node with the supplies at their levels, and the transient starts from its end.
+* the running state's guesses did not converge at tt for every one of these benches, and a
+* ramp inside the transient costs about 300 s under the step limit of the clocked cells.
+optran 0 0 0 100n 80u 0
 tran 1n 30u 0 5n
 let vdd_aon = 0
 let vdda_level = 0

@@ -6,12 +6,12 @@ bandgap core balance point
 
 vdda vdda 0 {vdd}
 vpd pd 0 0
-xbias vdda 0 pd pdb vbp vbn sentry_bias
+xbias vdda 0 pd pdb vbp vbn bias_off sentry_bias
 
 * vbg is forced, and the amplifier only senses the branches with its output on a node of its own
 vforce vbg 0 pwl(0 1.02 50u 1.07)
 xcore vbg vx vy 0 sentry_bgr_core
-xamp vdda 0 pd vbp vbn vy vx amp_out bgok sentry_bgr_amp
+xamp vdda 0 pd vbp vbn bias_off 0 vy vx amp_out bgok sentry_bgr_amp
 camp_out amp_out 0 0.5p
 
 .include $ROOT/benches/bgr_guess.sp

@@ -7,8 +7,8 @@ bandgap temperature sweep
 
 vdda vdda 0 {vdd}
 vpd pd 0 0
-xbias vdda 0 pd pdb vbp vbn sentry_bias
-xbandgap vdda 0 pd vbp vbn vbg bgok sentry_bandgap
+xbias vdda 0 pd pdb vbp vbn bias_off sentry_bias
+xbandgap vdda 0 pd vbp vbn bias_off 0 vbg bgok sentry_bandgap
 xstring vbg 0 0 rhigh w=1e-6 l=737e-6
 
 * the core also has a zero-current solution, so each operating point is steered away from it.

@@ -3,29 +3,30 @@ onerail-sentry rail dip of one width after a first release, timer co-simulated
 .include $ROOT/benches/timer_cosim.sp
 .include sg13g2_stdcell.spice
 .include $ROOT/benches/monitor_harness.sp
-.param vdda_start={vdd}
 .include $ROOT/benches/monitor_start.sp
 
 * width and range, set per run by benches/dip_sweep.py
 .param dip_width=0.5u
 .param range_select=0
 
-* VDDA and the rail settled, VDD_AON rising in 0.5 us from 0.1 us, so the timer starts
-* cleared and releases near 7.5 us
-Vdda vdda_src 0 {vdd}
-Vaon aon_src 0 pwl(0 0 0.1u 0 0.6u {vdd_aon})
+* VDDA from 0 V to the corner's supply in 2 us with the rail at 1.2 V on range H. from t0,
+* VDD_AON rises in 0.5 us from t0 + 0.1 us, so the timer starts cleared and releases near
+* t0 + 7.5 us
+Vdda vdda_src 0 pwl(0 0 2u {vdd})
+Vaon aon_src 0 pwl(0 0 {t0+0.1u} 0 {t0+0.6u} {vdd_aon})
 Vpd pd_src 0 0
 
-* every run starts on range H at 1.2 V, because the operating point on range L converged only
-* by the transient fallback, with bgok low. range L is then selected at 0.2 us and the rail
-* brought to 0.9 V from 0.3 to 1.3 us, well before the first release.
+* range L is selected at t0 + 0.2 us and the rail brought to 0.9 V from t0 + 0.3 to t0 + 1.3 us,
+* well before the first release
 .param rail_high={range_select ? 0.9 : 1.2}
 .param rail_low={range_select ? 0.70 : 0.95}
-Vrange range_src 0 pwl(0 0 0.2u 0 0.25u {range_select * vdd})
+Vrange range_src 0 pwl(0 0 {t0+0.2u} 0 {t0+0.25u} {range_select * vdd})
 
-* dip with 20 ns edges from 8 us
-Vrail rail_src 0 pwl(0 1.2 0.3u 1.2 1.3u {rail_high} 8u {rail_high} 8.02u {rail_low} {8e-6+dip_width} {rail_low}
-+ {8.02e-6+dip_width} {rail_high})
+* dip with 20 ns edges from t0 + 8 us
+.param dip_at={t0+8u}
+Vrail rail_src 0 pwl(0 1.2 {t0+0.3u} 1.2 {t0+1.3u} {rail_high} {dip_at} {rail_high} {dip_at+20n} {rail_low}
++ {dip_at+dip_width} {rail_low} {dip_at+20n+dip_width} {rail_high})
+.csparam t_stop={t0+17u}
 
 * settings read back by the control section
 Vwidth width_level 0 {dip_width}
@@ -33,31 +34,35 @@ Vselect select_level 0 {range_select}
 .save v(width_level) v(select_level) v(range_l)
 
 .control
-tran 1n 17u 0 10n
+tran 1n $&t_stop 0 10n
 let vdd_aon = 0
 let vdda_level = 0
 let dip_width = 0
 let range_select = 9
 let range_level = 0
 meas tran vdd_aon find v(aon_level) at=1n
-meas tran vdda_level find v(vdda) at=1n
+meas tran vdda_level find v(vdda) at=$&t_zero
 meas tran dip_width find v(width_level) at=1n
 meas tran range_select find v(select_level) at=1n
-meas tran range_level find v(range_l) at=1.3u
+let t_range = t_zero + 1.3u
+meas tran range_level find v(range_l) at=$&t_range
 let rail_start_v = 0
 let rail_min_v = 0
-meas tran rail_start_v find v(vrail) at=7.9u
-meas tran rail_min_v min v(vrail) from=8u to=10u
+let t_7p9 = t_zero + 7.9u
+let t_8 = t_zero + 8u
+let t_10 = t_zero + 10u
+meas tran rail_start_v find v(vrail) at=$&t_7p9
+meas tran rail_min_v min v(vrail) from=$&t_8 to=$&t_10
 let dip_width_ns = dip_width * 1e9
 let half = vdd_aon / 2
 let n = 64
-let t_rise = 0.1u
-let t_dip = 8u
-let t_end = 17u
+let t_rise = t_zero + 0.1u
+let t_dip = t_zero + 8u
+let t_end = t_stop
 
-* starting state
-* vref must start within 1 % of its settled value, with bgok and rail_ok high, ready low
-* and range_l at the selected level from 1.3 us.
+* state at t0
+* vref must be within 1 % of its settled value, with bgok and rail_ok high, ready low
+* and range_l at the selected level from t0 + 1.3 us.
 let vref_start = 0
 let vref_settled = 1
 let bgok_min = 0
@@ -65,11 +70,11 @@ let rail_ok_min = 0
 let ready_start = 9
 let ready_min = 0
 let t_before = t_dip - 1u
-meas tran vref_start find v(xdut.vref) at=1n
+meas tran vref_start find v(xdut.vref) at=$&t_zero
 meas tran vref_settled avg v(xdut.vref) from=$&t_before to=$&t_dip
-meas tran bgok_min min v(xdut.bgok) from=0 to=$&t_end
-meas tran rail_ok_min min v(xdut.rail_ok) from=0 to=$&t_dip
-meas tran ready_start find v(xdut.ready) at=1n
+meas tran bgok_min min v(xdut.bgok) from=$&t_zero to=$&t_end
+meas tran rail_ok_min min v(xdut.rail_ok) from=$&t_zero to=$&t_dip
+meas tran ready_start find v(xdut.ready) at=$&t_zero
 meas tran ready_min min v(xdut.ready) from=$&t_before to=$&t_end
 let vref_error_pct = 100 * abs(vref_start - vref_settled) / vref_settled
 let start_ok = (vref_error_pct lt 1) * (bgok_min gt 0.9 * vdda_level) * (rail_ok_min gt 0.9 * vdda_level)
@@ -96,7 +101,7 @@ if (t_first gt t_rise) & (t_first lt t_dip - 0.1u)
   if (unready_max gt half) & (unready_end lt half)
     meas tran unready_first when v(xdut.unready)=$&half fall=last from=$&t_rise to=$&t_first
   end
-  meas tran first_held_max_v max v(rst_n) from=0 to=$&t_held
+  meas tran first_held_max_v max v(rst_n) from=$&t_zero to=$&t_held
   meas tran first_released_min_v min v(rst_n) from=$&t_released to=$&t_dip
 end
 let first_cycles = (t_first - unready_first) / 100n

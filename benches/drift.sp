@@ -32,8 +32,8 @@ crange range_l 0 50f
 vrail rail_drive 0 pwl(0 1.2 {t1} 1.2 {t2} {top} {t2+hold} {top} {t3} {bottom})
 rrail rail_drive vrail 10
 
-xbias vdda 0 pd pdb vbp vbn sentry_bias
-xbandgap vdda 0 pd vbp vbn vbg bgok sentry_bandgap
+xbias vdda 0 pd pdb vbp vbn bias_off sentry_bias
+xbandgap vdda 0 pd vbp vbn bias_off 0 vbg bgok sentry_bandgap
 xreference vdda 0 vbg pd pdb vbn 0 0 0 0 0 vref vrdy sentry_ref_divider
 xrail vdda 0 vrail pdb range_l rail_ok vsense sentry_rail_divider
 xcomparator vdda 0 pd vbp vbn vsense vref rail_ok sentry_comparator

@@ -7,10 +7,10 @@ bandgap loop gain
 
 vdda vdda 0 {vdd}
 vpd pd 0 0
-xbias vdda 0 pd pdb vbp vbn sentry_bias
+xbias vdda 0 pd pdb vbp vbn bias_off sentry_bias
 
 * bandgap with its loop opened at both amplifier inputs
-xamp vdda 0 pd vbp vbn vinm vinp vbg bgok sentry_bgr_amp
+xamp vdda 0 pd vbp vbn bias_off 0 vinm vinp vbg bgok sentry_bgr_amp
 xcore vbg vx vy 0 sentry_bgr_core
 Cwire_vbg vbg 0 0.5p
 lbreakm vy vinm 1g

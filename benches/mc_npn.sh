@@ -31,8 +31,8 @@ bandgap npn mismatch
 .include $root/analog/sentry_ref_divider.sp
 vdda vdda 0 pwl(0 0 10u 3.3)
 vpd pd 0 0
-xbias vdda 0 pd pdb vbp vbn sentry_bias
-xbandgap vdda 0 pd vbp vbn vbg bgok sentry_bandgap
+xbias vdda 0 pd pdb vbp vbn bias_off sentry_bias
+xbandgap vdda 0 pd vbp vbn bias_off 0 vbg bgok sentry_bandgap
 xreference vdda 0 vbg pd pdb vbn 0 0 0 0 0 vref vrdy sentry_ref_divider
 
 * each sample starts up from a VDDA ramp, because the core also has a zero-current operating point

@@ -1,7 +1,13 @@
-* running analog part with VDDA and the rail already up
-.param vdda_start={vdd}
-.include $ROOT/benches/monitor_start.sp
+* running analog part with VDDA and the rail up, for the benches with the timer on transistors
+* their control block sets ngspice's transient operating point (optran) as the start: 80 us of
+* power-up from 0 V on every node with the supplies at their levels. VDD_AON is at 0 V then, so
+* the timer's cells are unpowered, and the bench checks the state at t = 0 against its settled
+* values.
 .include $ROOT/benches/clock_aon.sp
+Vaon_level aon_level 0 {vdd_aon}
+
+.save v(aon_level) v(vdda) v(vrail) v(rst_n) v(xdut.brown) v(xdut.unready) v(xdut.vref)
+.save v(xdut.bgok) v(xdut.ready) v(xdut.rail_ok)
 
 * VDDA steady, range H, no power-down
 Vdda vdda_src 0 {vdd}

@@ -1,16 +1,12 @@
-* operating point of a running monitor at VDDA = vdda_start, with the rail good
-* the bias and the core also solve at zero current, so their operating point is steered to
-* the running state. these are ports of the blocks, none inside the bandgap amplifier.
-.nodeset v(xdut.vbp)={vdda_start-0.83} v(xdut.vbn)=0.72
-.nodeset v(xdut.vbg)=1.044 v(xdut.xbandgap.vx)=0.63 v(xdut.xbandgap.vy)=0.63
-.nodeset v(xdut.vref)=0.600 v(xdut.vrdy)=1.028 v(xdut.bgok)={vdda_start}
-.nodeset v(xdut.xrefdiv.code_supply)={vdda_start}
-
-* the comparator holds rail_ok high, as a good rail requires
-* a nodeset is released before the solution and lets the hysteresis loop settle at its
-* balance point, with both tap switches of the range half on and rail_ok at mid-rail.
-.ic v(xdut.rail_ok)={vdda_start}
-
+* start of a whole-monitor bench from 0 V of VDDA
+* with the vdda-good flag into the bandgap amplifier, the running monitor's operating point
+* was no longer found from guesses at every corner (see the design notes), while the
+* operating point with VDDA at 0 V has one solution. each bench ramps VDDA from 0 V to its
+* first level in 2 us from t = 0, the monitor powers up through its own start-up, and the
+* bench places its events from t0 on and checks that the reset was released and vref had
+* settled by then. the slowest corner releases about 40 us in.
+.param t0=50u
+.csparam t_zero={t0}
 Vaon_level aon_level 0 {vdd_aon}
 
 .save v(aon_level) v(vdda) v(vrail) v(rst_n) v(xdut.brown) v(xdut.unready) v(xdut.vref)

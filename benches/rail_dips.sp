@@ -23,6 +23,11 @@ Vmust2 must2_level 0 {must2}
 .save v(dip1_at) v(dip2_at) v(must1_level) v(must2_level)
 
 .control
+* the start is a power-up: ngspice's transient operating point, set here, runs 80 us from
+* 0 V on every node with the supplies at their levels, and the transient starts from its end.
+* the running state's guesses did not converge at tt for every one of these benches, and a
+* ramp inside the transient costs about 300 s under the step limit of the clocked cells.
+optran 0 0 0 100n 80u 0
 tran 1n $&t_end 0 4n
 let vdd_aon = 0
 let vdda_level = 0

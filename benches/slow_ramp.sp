@@ -16,7 +16,8 @@ Vpd pd_src 0 0
 .save v(aon_src) v(vdda) v(rst_n) v(xdut.vref)
 
 .control
-tran 10n 300u
+* steps up to 50 ns, half a clock period; the timer in icarus keeps its own time
+tran 10n 300u 0 50n
 let vdd_aon = 0
 meas tran vdd_aon find v(aon_src) at=1u
 let half = vdd_aon / 2

@@ -10,8 +10,9 @@ ROOT = Path(__file__).resolve().parent.parent
 
 MESSAGE = re.compile(r"OSDI\(\w+\) (\S+): \w+: (V\w\w)=(\S+) has exceeded V\w\w_max=(\S+)")
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+# a transient operating point means that the run started from a guessed state
 STOPS = re.compile(r"timestep too small|simulation\(s\) aborted|^\s*fatal\b|unable to open|undefined parameter|"
-                   r"no such vector", re.IGNORECASE)
+                   r"no such vector|transient op started", re.IGNORECASE)
 LIMITS = ["vgs", "vgd", "vgb", "vds", "vdb", "vsb"]
 
 # limits of the kit's model cards (sg13g2_moshv_parm.lib, sg13g2_moslv_parm.lib)

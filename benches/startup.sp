@@ -13,13 +13,17 @@ Vpd pd_src 0 0
 
 
 * bias probe: one unit NMOS mirror leg on vbn, a single gate of load
-Vprobe vdda probe_top 0
-xprobe probe_top xdut.vbn 0 0 sg13_hv_nmos w=1u l=4u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+* its current is read at the source, which sits at 0 V. read at the drain it also carried the
+* current of the 10 fF that cshunt puts on the drain node, and a 50 uV step of vdda in 0.2 ns
+* when bgok switched read as a 10 % step of the bias.
+Vprobe probe_source 0 0
+xprobe vdda xdut.vbn probe_source 0 sg13_hv_nmos w=1u l=4u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 
 .save v(aon_src) v(rst_n) v(xdut.vref) i(vprobe) v(vdda) v(xdut.unready)
 
 .control
-tran 10n 60u
+* steps up to 50 ns, half a clock period; the timer in icarus keeps its own time
+tran 10n 60u 0 50n
 
 * waveform for the datasheet's power-up plot
 set wr_singlescale

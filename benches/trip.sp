@@ -49,8 +49,8 @@ vrail rail_drive 0 pwl(0 1.2 {t1} 1.2 {t2} {fh_hi} {t2+hold} {fh_hi} {t3} {fh_lo
 rrail rail_drive vrail 10
 
 * analog path
-xbias vdda 0 pd pdb vbp vbn sentry_bias
-xamp vdda 0 pd vbp vbn vy vx vbg bgok sentry_bgr_amp
+xbias vdda 0 pd pdb vbp vbn bias_off sentry_bias
+xamp vdda 0 pd vbp vbn bias_off 0 vy vx vbg bgok sentry_bgr_amp
 xcore vbg vx vy 0 sentry_bgr_core
 cwire_vbg vbg 0 0.5p
 xreference vdda 0 vbg pd pdb vbn 0 0 0 0 0 vref vrdy sentry_ref_divider
@@ -58,12 +58,11 @@ xrail vdda 0 vrail pdb range_l rail_ok vsense sentry_rail_divider
 xcomparator vdda 0 pd vbp vbn vsense vref rail_ok sentry_comparator
 xshifter vdda vaon 0 rail_ok brown sentry_level_shifter
 
-* operating point of the running path
-* the bias and the core also solve at zero current, so the guesses follow the corner's
-* temperature, and the comparator starts with the rail good
-.include $ROOT/benches/bgr_guess.sp
-.nodeset v(vbg)=1.04 v(xamp.n1)={vdd-vsgo} v(xamp.c1)={vcasc} v(vref)=0.6
-.nodeset v(xreference.code_supply)={vdd}
+* start of the running path
+* each pass starts from ngspice's transient operating point, set in the control block: 80 us
+* of power-up from 0 V on every node with the supply at its level, with the comparator
+* starting from a good rail. from guesses, 1 of 30 mismatch samples at sf_hot found no
+* operating point.
 .ic v(rail_ok)={vdd}
 
 .tran 100n {tstop}
@@ -80,8 +79,7 @@ let fall_l_v = -1
 let rise_l_v = -1
 let vref_v = -1
 let vref_drift_mv = 9
-alterparam tguess = $temp
-reset
+optran 0 0 0 100n 80u 0
 foreach pass 1 2
   if $pass = 2
     if (fall_h_v < 0) | (rise_h_v < 0) | (fall_l_v < 0) | (rise_l_v < 0)

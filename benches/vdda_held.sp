@@ -4,10 +4,11 @@ onerail-sentry partial VDDA bench
 .include sg13g2_stdcell.spice
 .include $ROOT/benches/monitor_harness.sp
 
-* VDDA held at 1.0, 1.5 and 2.0 V for 20 us each, then up to the corner's supply. at 90 us it
-* falls to 1.2 V in 0.1 us, where the bias stops, and returns in 1 us after 20 us
+* VDDA held at 1.0, 1.5 and 2.0 V for 20 us each, then up to the corner's supply. at 100 us
+* it falls to 1.2 V in 0.1 us, where the bias stops, and returns in 1 us after 20 us. VDDA
+* below its good level holds the bandgap off, so the release after 68 us takes up to 30 us.
 Vdda vdda_src 0 pwl(0 0 2u 1.0 22u 1.0 24u 1.5 44u 1.5 46u 2.0 66u 2.0 68u {vdd}
-+ 90u {vdd} 90.1u 1.2 110.1u 1.2 111.1u {vdd})
++ 100u {vdd} 100.1u 1.2 120.1u 1.2 121.1u {vdd})
 Vaon aon_src 0 {vdd_aon}
 Vrail rail_src 0 1.2
 Vrange range_src 0 0
@@ -16,12 +17,13 @@ Vpd pd_src 0 0
 .save v(aon_src) v(rst_n) v(xdut.vref)
 
 .control
-tran 10n 165u
+* steps up to 50 ns, half a clock period; the timer in icarus keeps its own time
+tran 10n 175u 0 50n
 let vdd_aon = 0
 meas tran vdd_aon find v(aon_src) at=1u
 let half = vdd_aon / 2
 let vref_final = -1
-meas tran vref_final avg v(xdut.vref) from=160u to=165u
+meas tran vref_final avg v(xdut.vref) from=170u to=175u
 
 * held at every partial level, released within 50 us of the full supply with vref settled
 let held_max = 9
@@ -31,7 +33,7 @@ meas tran held_max max v(rst_n) from=0.5u to=68u
 meas tran t_release when v(rst_n)=$&half rise=1 td=68u
 let release_us = (t_release - 68u) * 1e6
 let error_pct = 99
-if (t_release gt 68u) & (t_release lt 90u)
+if (t_release gt 68u) & (t_release lt 100u)
   meas tran vref_release find v(xdut.vref) at=$&t_release
   let error_pct = 100 * abs(vref_release / vref_final - 1)
 end
@@ -42,12 +44,12 @@ end
 let t_dip_fall = -1
 let t_dip_release = -1
 let vref_dip_release = -1
-meas tran t_dip_fall when v(rst_n)=$&half fall=1 td=90u
-meas tran t_dip_release when v(rst_n)=$&half rise=1 td=90u
-let dip_assert_us = (t_dip_fall - 90u) * 1e6
-let dip_release_us = (t_dip_release - 111.1u) * 1e6
+meas tran t_dip_fall when v(rst_n)=$&half fall=1 td=100u
+meas tran t_dip_release when v(rst_n)=$&half rise=1 td=100u
+let dip_assert_us = (t_dip_fall - 100u) * 1e6
+let dip_release_us = (t_dip_release - 121.1u) * 1e6
 let dip_error_pct = 99
-if (t_dip_fall gt 90u) & (t_dip_release gt t_dip_fall)
+if (t_dip_fall gt 100u) & (t_dip_release gt t_dip_fall)
   meas tran vref_dip_release find v(xdut.vref) at=$&t_dip_release
   let dip_error_pct = 100 * abs(vref_dip_release / vref_final - 1)
 end

@@ -686,3 +686,83 @@ drain more than 1.6 V above its body is past the VDB limit at every supply in th
 specification's supply range is kept, and the limits are recorded here and in the datasheet as
 found. No device was resized for them.
 
+
+Release after the settled reference, VDDA dips with fast returns, settled starts
+--------------------------------------------------------------------------------
+
+The figures of this section come from schematic runs with the bandgap core extracted, made with
+`signoff sim` on single benches while the work was done; the final figures are those of the
+sign-off run that the README names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With VDDA ramped to 2.7 V in 10 us at sf_hot, the reset released 0.09 us after vref was
+       within 1 % (startup bench).
+     - The loop closes its last 10 % with a time constant of about 4 us at 125 C, set by the
+       3.4 pF Miller capacitor, the cascode's filtered gate and the pair's headroom, while ready
+       rose on the vrdy flag (88 to 94 % of vbg) and the bgok delay. Three changes to the loop
+       were tried first: the cascode gate filter cut to 50 kOhm gained 0.5 us; an ideal cascode
+       gate gained 3 us; twelve tail legs instead of six made vbg settle later than 50 us, since
+       the mirrors' larger gate voltage took the pair out of saturation at sf_hot.
+     - A settle delay in the ready detector: one bias leg charges 1.2 pF while the vrdy flag is
+       high and bgok is high, and ready waits for its inverter. The release margin is 5.7 us at
+       sf_hot and 8.9 to 15.6 us at the other corners.
+   * - In the same run the bias probe read above 110 % of its final value at 28 us at ss_cold,
+       so startup_bias read 28 us.
+     - The probe's current was taken at its drain, on VDDA, where cshunt puts 10 fF. When bgok
+       switched, VDDA moved by 50 uV in 0.2 ns through the 1 Ohm source, and that capacitor's
+       current read as a 10 % step of the bias.
+     - The probe's current is taken at its source, which sits at 0 V. startup_bias reads 13.7
+       to 17.1 us.
+   * - Rail at 1.2 V, VDDA dipped to 1.5 V or 1.2 V for 20 us and returned in 0.1 us (design
+       review, H1). With bpok emptied by bias_off alone, vbg still peaked at 1.7 and 3.2 V at tt,
+       2.2 and 2.6 V at ss_cold, 1.5 and 3.5 V at ff_cold (vdda_fast_return bench).
+     - The bias runs at 1.5 V and at tt also at 1.2 V, so bpok stayed charged, the clamp stayed
+       off, and n1 sat 0.75 V below VDDA through the dip. The 0.1 us return put up to 2.5 V on
+       the output device's gate before the first stage could move n1.
+     - bpok is emptied by the bias start-up node (bias_off, high while the bias current is
+       missing), and the first stage of its buffer is a NAND with the ready detector's vdda_low
+       flag, so the clamp holds the output device off while VDDA is below its good threshold.
+       vbg now peaks at 1.048 to 1.056 V after the returns, and vref is within 0.06 % of its
+       settled value at each release.
+   * - Four other ways to bring vdda_low into the bandgap amplifier each held vbg below 1.06 V
+       in a transient where their operating point was found, but the running monitor's
+       operating point was then not found from the benches' guesses: an nmos from bpok to vss
+       on vdda_low, direct or through two inverters, a pmos clamp on n1, and a pmos pull-up on
+       bpok's buffer. A pmos from bpok to vss on vdda_low kept the operating point but left bpok
+       at 0.9 V, and the clamp engaged too late (vbg 1.4 to 3.5 V).
+     - ngspice's Newton iteration from the guesses failed, and so did its gmin and source
+       stepping. In one case it failed from a nodeset of every node, taken from the solved
+       operating point of the same circuit without the new gate. Which corners failed changed
+       with each small change of the circuit, so the guesses could not be made to hold by
+       tuning them.
+     - The benches do not depend on that iteration: every whole-monitor bench now starts from
+       0 V of VDDA (next entry), and the block benches, which tie vdda_low to 0 V, keep their
+       guesses.
+   * - The running-state guesses of the whole-monitor benches (settled starts) fell back to the
+       transient operating point at sf, -40 C and under mismatch (design review, H8), and with
+       the NAND in the amplifier at tt, sf_hot and ss_hot.
+     - The running monitor has many high-gain nodes and the bandgap core also solves at zero
+       current; see the entry above.
+     - Every whole-monitor bench ramps VDDA from 0 V in 2 us, where the operating point has one
+       solution, and places its events from t0 = 50 us, after it has checked that the reset is
+       released and vref moved by less than 0.05 % over the 5 us before t0. The slowest corner
+       releases at about 40 us. The benches with the timer on transistors keep VDD_AON at 0 V
+       until t0, so their cells are unclocked during the ramp. A check after every deck bench's
+       run (benches/start_check.py) fails the run, with a message, when ngspice fell back to its
+       transient operating point.
+   * - The loop bench's operating point fell back at ss_cold, and after a nodeset on the new
+       inverter's output at tt instead.
+     - As above: the new gates move which guesses converge.
+     - The loop bench is an operating point and an ac analysis, which a ramp cannot start. It
+       keeps its guesses, and with the amplifier as built it converges at all five corners;
+       the start check fails any run where it does not.
+   * - The VDDA fast-return bench stopped at tt with 'timestep too small' in an npn13G2 of the
+       extracted core, at the first 0.1 us return.
+     - The default reltol let the core's first step after the return fail.
+     - The bench sets reltol to 1e-4 and chgtol to 1e-16, as the trip bench does.

@@ -344,3 +344,52 @@ requirements and the first cut's figures. The rows below are those that this wor
      - The corner rows hold the trimmed error to 0.7 %, and the sample figures are recorded, not
        held to a row.
      - rows trim_error_h and trim_error_l; make trim-mc
+
+Review of the trim and the VDDA-step repairs
+--------------------------------------------
+
+One reviewer read the trim, the amplifier changes for the VDDA steps and the new benches, and
+checked each finding with held-out runs of the whole monitor at tt and at corners that the
+project did not run. The rows below are those that this work answers; rows H3 to H7 follow with
+the next piece of work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - Rail at 1.2 V, VDDA dips to 1.5 V or 1.2 V for 20 us (1 us fall) and returns in 0.1 us.
+       vbg peaked at 2.3 to 3.5 V after the return, because the bias kept bpok charged through
+       the dip and the clamp and start-up did not run again.
+     - high
+     - bpok is emptied whenever the bias current is missing (the bias start-up node, bias_off),
+       and the first stage of its buffer is a NAND with the ready detector's VDDA-good flag, so
+       the clamp holds the output device off while VDDA is not good. Every return reruns the
+       start-up, the bgok delay and the settle delay.
+     - vdda_fast_return bench at every corner, own rows fast_return_reference (vref error at
+       each release, at most 1 %) and fast_return_peak (vbg after each return, at most 1.5 V)
+   * - H2
+     - VDDA 0 to 2.7 V in 10 us at sf, 125 C: the reset released 0.1 us after vref was within
+       1 %, and 5 of 12 mismatch samples released before it. The amplifier's slower last
+       percent was not seen by the ready qualification.
+     - high
+     - A settle delay in the ready detector: one bias leg charges 1.2 pF once the vrdy flag and
+       bgok agree, and ready waits for it, 5 to 7 us. sf_hot joins the project's corners.
+     - startup bench at every corner, own row startup_settled_release (at least 3 us); make
+       startup-mc at sf_hot and ss_hot, recorded in the datasheet and README
+   * - H8
+     - Settled starts fell back to ngspice's transient operating point at sf, -40 C and under
+       mismatch, and the benches then ran from a guessed state.
+     - high
+     - Every whole-monitor bench starts from 0 V of VDDA, which has one operating point, and
+       places its events after t0 = 50 us, once it has checked the release and a steady vref.
+       Block benches keep their temperature-aware guesses. Every deck bench has a check after
+       its run that fails the run, with a message, when ngspice fell back to its transient
+       operating point; the model and trim benches fail on the same note in their own runs.
+     - benches/start_check.py on every deck bench; make mc CORNER=sf_hot (30 seeds), recorded
+       in the README

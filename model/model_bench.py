@@ -86,7 +86,7 @@ def bandgap(corner):
 def ready(corner):
     """vdda-good thresholds and the time from a good supply, or from pd, to ready."""
     simulate(corner, "ramp", "bandgap_ramp.sp", corner.temp, corner.vdd)
-    wave = read_table(corner.work / "ramp.txt", ["v(vdda)", "v(pd)", "v(vref)", "v(ready)", "v(xready.thr_vdda)"])
+    wave = read_table(corner.work / "ramp.txt", ["v(vdda)", "v(pd)", "v(vref)", "v(ready)", "v(vdda_low)"])
     times, vdda = wave["time"], wave["v(vdda)"]
     half = [0.5 * value for value in vdda]
     ramp_end = 10e-6
@@ -97,8 +97,8 @@ def ready(corner):
     pd_end = crossing(times, wave["v(pd)"], 0.5 * corner.vdd, "fall", start=pd_at)
 
     # thresholds on the slow ramps, where the qualifier's output follows vdda
-    good_fall = value_at(times, vdda, crossing(times, wave["v(xready.thr_vdda)"], half, "rise", start=down_at))
-    good_rise = value_at(times, vdda, crossing(times, wave["v(xready.thr_vdda)"], half, "fall", start=low_at))
+    good_fall = value_at(times, vdda, crossing(times, wave["v(vdda_low)"], half, "rise", start=down_at))
+    good_rise = value_at(times, vdda, crossing(times, wave["v(vdda_low)"], half, "fall", start=low_at))
 
     # ready after the first ramp and after the return from 1.8 V, measured from vdda good
     first_good = crossing(times, vdda, good_rise, "rise")

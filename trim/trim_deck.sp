@@ -50,8 +50,8 @@ ctrim1 trim1 0 50f
 ctrim0 trim0 0 50f
 
 * analog path
-xbias vdda 0 pd pdb vbp vbn sentry_bias
-xamp vdda 0 pd vbp vbn vy vx vbg bgok sentry_bgr_amp
+xbias vdda 0 pd pdb vbp vbn bias_off sentry_bias
+xamp vdda 0 pd vbp vbn bias_off 0 vy vx vbg bgok sentry_bgr_amp
 xcore vbg vx vy 0 sentry_bgr_core
 cwire_vbg vbg 0 0.5p
 xreference vdda 0 vbg pd pdb vbn trim4 trim3 trim2 trim1 trim0 vref vrdy sentry_ref_divider

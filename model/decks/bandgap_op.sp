@@ -1,8 +1,8 @@
 bandgap and reference string at one temperature and supply
 vsupply vdda 0 {vdd}
 vpd pd 0 0
-xbias vdda 0 pd pdb vbp vbn sentry_bias
-xamp vdda 0 pd vbp vbn vy vx vbg bgok sentry_bgr_amp
+xbias vdda 0 pd pdb vbp vbn bias_off sentry_bias
+xamp vdda 0 pd vbp vbn bias_off 0 vy vx vbg bgok sentry_bgr_amp
 xcore vbg vx vy 0 sentry_bgr_core
 cwire_vbg vbg 0 0.5p
 xreference vdda 0 vbg pd pdb vbn 0 0 0 0 0 vref vrdy sentry_ref_divider

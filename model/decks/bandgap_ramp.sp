@@ -10,19 +10,19 @@ vpd pd_src 0 pwl(0 0 {pd_at} 0 {pd_at+10n} {vdd} {pd_end} {vdd} {pd_end+10n} 0)
 rpd pd_src pd 1k
 cpd pd 0 50f
 
-xbias vdda 0 pd pdb vbp vbn sentry_bias
-xbandgap vdda 0 pd vbp vbn vbg bgok sentry_bandgap
+xbias vdda 0 pd pdb vbp vbn bias_off sentry_bias
+xbandgap vdda 0 pd vbp vbn bias_off vdda_low vbg bgok sentry_bandgap
 xreference vdda 0 vbg pd pdb vbn 0 0 0 0 0 vref vrdy sentry_ref_divider
-xready vdda 0 vaon pd vbp vbn vrdy bgok ready hold sentry_ready
+xready vdda 0 vaon pd vbp vbn vrdy bgok ready hold vdda_low sentry_ready
 rhold vaon hold 100k
 
 .tran 10n {stop}
 
 .control
-save v(vdda) v(pd) v(vref) v(ready) v(xready.thr_vdda)
+save v(vdda) v(pd) v(vref) v(ready) v(vdda_low)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata ramp.txt v(vdda) v(pd) v(vref) v(ready) v(xready.thr_vdda)
+wrdata ramp.txt v(vdda) v(pd) v(vref) v(ready) v(vdda_low)
 .endc
 .end
