@@ -4,6 +4,10 @@ onerail-sentry fast and slow VDDA ramp bench
 .include sg13g2_stdcell.spice
 .include $ROOT/benches/monitor_harness.sp
 
+* with the default charge tolerance the 200 us ramp stopped with 'timestep too small' in an
+* npn13G2 of the extracted core at ff_cold
+.option chgtol=1e-16
+
 * VDDA up in 30 us, off at 65 us, then up again in 200 us, with the rail good throughout
 * one run holds both ramps because the co-simulated timer does not survive a reset. both
 * ramps end at the same supply, so the settled reference at the end serves for both.

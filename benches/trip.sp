@@ -59,7 +59,7 @@ xcomparator vdda 0 pd vbp vbn vsense vref rail_ok sentry_comparator
 xshifter vdda vaon 0 rail_ok brown sentry_level_shifter
 
 * start of the running path
-* each pass starts from ngspice's transient operating point, set in the control block: 80 us
+* each pass starts from ngspice's transient operating point, set in the control block: 60 us
 * of power-up from 0 V on every node with the supply at its level, with the comparator
 * starting from a good rail. from guesses, 1 of 30 mismatch samples at sf_hot found no
 * operating point.
@@ -79,7 +79,7 @@ let fall_l_v = -1
 let rise_l_v = -1
 let vref_v = -1
 let vref_drift_mv = 9
-optran 0 0 0 100n 80u 0
+optran 0 0 0 100n 60u 0
 foreach pass 1 2
   if $pass = 2
     if (fall_h_v < 0) | (rise_h_v < 0) | (fall_l_v < 0) | (rise_l_v < 0)

@@ -18,9 +18,11 @@ Vaon aon_src 0 pwl(0 0 0.1u 0 0.6u {vdd_aon})
 Vrail rail_src 0 pwl(0 1.0908 {t0+72u} 1.0908 {t0+72.1u} 1.0584 {t0+137u} 1.0584 {t0+137.5u} 0.7938
 + {t0+202u} 0.7938 {t0+202.1u} 0.9)
 
-* range L selected at t0 + 138.5 us at VDDA level
-.param range_at={t0+138.5u}
-Brange range_src 0 v = v(vdda_src) * min(max((time - range_at) / 50e-9, 0), 1)
+* range L selected at t0 + 138.5 us at VDDA level, in 50 ns
+* the edge is a pwl, whose corners are breakpoints of the run. as a clamped function of time it
+* fell between two 50 ns steps, and the run stopped with 'timestep too small' at tt and ff_cold.
+Vrange_edge range_edge 0 pwl(0 0 {t0+138.5u} 0 {t0+138.55u} 1)
+Brange range_src 0 v = v(vdda_src) * v(range_edge)
 Vpd pd_src 0 0
 .csparam t_stop={t0+215u}
 

@@ -746,16 +746,23 @@ sign-off run that the README names.
        guesses.
    * - The running-state guesses of the whole-monitor benches (settled starts) fell back to the
        transient operating point at sf, -40 C and under mismatch (design review, H8), and with
-       the NAND in the amplifier at tt, sf_hot and ss_hot.
+       the NAND in the amplifier at tt, sf_hot and ss_hot. The trip bench's guesses found no
+       operating point for 1 of 30 mismatch samples at sf_hot, and those of the rail-dip benches
+       with the timer on transistors none at tt.
      - The running monitor has many high-gain nodes and the bandgap core also solves at zero
        current; see the entry above.
-     - Every whole-monitor bench ramps VDDA from 0 V in 2 us, where the operating point has one
-       solution, and places its events from t0 = 50 us, after it has checked that the reset is
-       released and vref moved by less than 0.05 % over the 5 us before t0. The slowest corner
-       releases at about 40 us. The benches with the timer on transistors keep VDD_AON at 0 V
-       until t0, so their cells are unclocked during the ramp. A check after every deck bench's
-       run (benches/start_check.py) fails the run, with a message, when ngspice fell back to its
-       transient operating point.
+     - The whole-monitor benches with the co-simulated timer ramp VDDA from 0 V in 2 us, where
+       the operating point has one solution, and place their events from t0 = 50 us, after they
+       have checked that the reset is released and vref moved by less than 0.05 % over the 5 us
+       before t0. The slowest corner releases at about 40 us. The benches with the timer on
+       transistors need a 4 or 5 ns step limit for the clocked cells, under which a 50 us ramp
+       cost about 300 s a run; they and the trip bench start instead from ngspice's transient
+       operating point, set in the bench (optran with its first three steps off): 80 us of
+       power-up from 0 V on every node with the supplies at their levels, which takes seconds
+       with its own steps, and the bench checks the end state (vref against its settled value,
+       bgok and rail_ok high). A check after every deck bench's run (benches/start_check.py)
+       fails the run, with a message, when ngspice fell back to its transient operating point
+       after its guesses, gmin and source stepping failed.
    * - The loop bench's operating point fell back at ss_cold, and after a nodeset on the new
        inverter's output at tt instead.
      - As above: the new gates move which guesses converge.
@@ -764,5 +771,29 @@ sign-off run that the README names.
        the start check fails any run where it does not.
    * - The VDDA fast-return bench stopped at tt with 'timestep too small' in an npn13G2 of the
        extracted core, at the first 0.1 us return.
-     - The default reltol let the core's first step after the return fail.
-     - The bench sets reltol to 1e-4 and chgtol to 1e-16, as the trip bench does.
+     - The default tolerances let the core's first step after the return fail.
+     - The bench sets chgtol to 1e-16 C. reltol of 1e-4 with it carried the returns too, but with
+       the 50 ns step limit ngspice then stepped back over the timer's release edges, which the
+       timer in Icarus reports as a time reversal, an error, at ff_cold, sf_hot and ss_cold.
+   * - The work's new rows and the corner sf_hot brought the estimate of a CI run to about
+       195 CPU-minutes, against 200.
+     - The co-simulated benches ran with a step limit of 10 ns: with no limit given, ngspice
+       takes the print step (10 ns) as the limit. The timer in Icarus does not need it.
+     - Those benches give a step limit of 50 ns, half a clock period. vdda_droop took 41 s in
+       place of 154 s at tt, its vref errors moved by at most 0.003 % of vref, and step moved its delay
+       by under 1 ns.
+   * - With the 50 ns limit, slow_ramp stopped with 'timestep too small' in an npn13G2 at 216 us
+       at ff_cold, and vdda_droop at the range edge at tt and ff_cold.
+     - slow_ramp: the default charge tolerance. vdda_droop: its range edge was a clamped
+       function of time in a behavioural source, which has no breakpoints, so a step could
+       jump over its 50 ns.
+     - slow_ramp sets chgtol to 1e-16 C; vdda_droop's edge is a pwl, whose corners are
+       breakpoints.
+   * - A first clean-clone CI run with chgtol at 1e-16 C in the sign-off options, for every
+       bench, was stopped after 29 minutes.
+     - The tighter charge tolerance multiplied the steps of the benches with the timer on
+       transistors: dips_short took 917 s in place of 479 s, and aon_drop and dips_long ran
+       past 22 minutes.
+     - The option is set in the two benches that need it (slow_ramp, vdda_fast_return) and not
+       in the sign-off options. That run also showed the time reversals of the entry above.
+

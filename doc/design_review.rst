@@ -386,10 +386,15 @@ the next piece of work.
      - Settled starts fell back to ngspice's transient operating point at sf, -40 C and under
        mismatch, and the benches then ran from a guessed state.
      - high
-     - Every whole-monitor bench starts from 0 V of VDDA, which has one operating point, and
-       places its events after t0 = 50 us, once it has checked the release and a steady vref.
-       Block benches keep their temperature-aware guesses. Every deck bench has a check after
-       its run that fails the run, with a message, when ngspice fell back to its transient
-       operating point; the model and trim benches fail on the same note in their own runs.
+     - No bench starts from the running state's guesses where they fail. The whole-monitor
+       benches with the co-simulated timer ramp VDDA from 0 V, which has one operating point,
+       and place their events after t0 = 50 us, once they have checked the release and a steady
+       vref. The trip bench and the benches with the timer on transistors start from a power-up
+       that they set themselves: ngspice's transient operating point, run for 80 us from 0 V on
+       every node, and they check its end state. The loop, drift and temperature benches keep
+       their temperature-aware guesses, which converge at every corner. A check after every deck
+       bench's run fails the run, with a message, when ngspice fell back to its transient
+       operating point after its guesses failed; the model and trim benches fail on that note in
+       their own runs.
      - benches/start_check.py on every deck bench; make mc CORNER=sf_hot (30 seeds), recorded
        in the README
