@@ -5,6 +5,10 @@
 .include $ROOT/benches/monitor_harness.sp
 .include $ROOT/benches/monitor_settled.sp
 
+* the comparator starts the power-up with the rail good. without it the 80 us power-up of
+* the dips_long run stopped with 'timestep too small'.
+.ic v(xdut.rail_ok)={vdd}
+
 * VDD_AON rises in 0.5 us from 0.1 us, so the timer starts cleared and releases near 7.5 us
 Vaon aon_src 0 pwl(0 0 0.1u 0 0.6u {vdd_aon})
 

@@ -817,13 +817,9 @@ core's configuration gives zero DRC errors and an LVS match. The following are o
   co-simulated as its mapped gates.
 - Only the bandgap core is drawn. Every other block is simulated as its schematic with estimated
   wire loads, and the timer's layout exists only as the flow's routed database.
-- Two cases found by a design review are open, and the project's benches do not hold them yet
-  (Design review of the architecture plan, section Review of the trim and the VDDA-step
-  repairs, rows H1 and H2). A VDDA dip to 1.2 or 1.5 V that returns in 0.1 us leaves the
-  bias-present node at the dip's level, so the clamp and the start-up do not run again and vbg
-  overshoots on the return. The project's benches return in 1 us or more. At slow NMOS, fast
-  PMOS and 125 C the reset releases about 0.1 us after vref is within 1 %, and some mismatch
-  samples there release before it. The slowest corner in CI keeps 3.5 us.
+- Rows H3 to H7 of the design review of the trim and the VDDA-step repairs (a trim row over
+  mismatch, and repairs of the droop, short-dip and supply-current benches and of the folder
+  of the outside-CI configurations) are not answered yet.
 - The sg13_hv devices go past their model cards' voltage limits at the top of the supply range
   (Application notes).
 - The bandgap start-up flag toggles with VDDA held between 1.4 and 1.8 V. The reset stays held
