@@ -6,6 +6,10 @@
 * bench places its events from t0 on and checks that the reset was released and vref had
 * settled by then. the slowest corner releases about 40 us in.
 .param t0=50u
+
+* with the default charge tolerance, the ramp stopped with 'timestep too small' in an npn13G2
+* of the extracted core at tt, about 1 us after VDDA reached its level
+.option chgtol=1e-16
 .csparam t_zero={t0}
 Vaon_level aon_level 0 {vdd_aon}
 

@@ -125,8 +125,10 @@ Electrical characteristics
 Every figure in this table comes from the final sign-off run (`.ci/run` on a fresh clone of
 commit 2739393 with an empty HOME, `signoff run` on signoff/sentry.toml and
 signoff/sentry_bgr_core.toml, both SIGNOFF PASS) unless its note names another run. The model
-bench's block runs are part of that run. Min and max are taken over the four corners tt (3.3 V, 27 C), ss_hot (2.7 V, 125 C), ss_cold (2.7 V, -40 C) and ff_cold (3.6 V,
--40 C), with resistors, capacitors and bipolars at wcs for the slow and bcs for the fast corners.
+bench's block runs are part of that run. Min and max are taken over the five corners tt (3.3 V,
+27 C), sf_hot (slow NMOS and fast PMOS, 2.7 V, 125 C), ss_hot (2.7 V, 125 C), ss_cold (2.7 V,
+-40 C) and ff_cold (3.6 V, -40 C), with resistors, capacitors and bipolars at wcs for sf_hot and
+the slow corners and bcs for the fast one.
 Typ is tt. The trim code is 00000 (pins open) except in the trimmed rows, where the trim bench
 loads the code that it picked at 27 C and 3.3 V. The circuit column says what was simulated:
 "schematic" is every block as its hand-written schematic with junction areas and wire loads and
@@ -390,7 +392,7 @@ vdda_droop, vdda_held, slow_ramp, range_change) passes at every corner.
 
 .. figure:: loop_gain.png
 
-   Bandgap loop gain and phase at the four corners (loop bench, schematic with the core
+   Bandgap loop gain and phase at the five corners (loop bench, schematic with the core
    extracted, final sign-off run).
 
 Trim
@@ -525,7 +527,7 @@ mismatch of the rail string's range L ratio. Over the samples the worst step of 
 
 .. figure:: trim_transfer.png
 
-   Tap of each code against the untrimmed tap at the four corners, and the error of each step
+   Tap of each code against the untrimmed tap at the five corners, and the error of each step
    (trim bench, reference string alone, final sign-off run).
 
 Timing

@@ -334,9 +334,9 @@ requirements and the first cut's figures. The rows below are those that this wor
      - The trim search over 30 samples, a third range in the trip and sigma runs and drawn blocks
        push CI past 260 CPU-minutes.
      - high
-     - CI holds the trim rows at the four corners only, and the 30-sample trimmed figures come
-       from make trim-mc, outside CI.
-     - trim bench at the four corners; make trim-mc, recorded in the datasheet
+     - CI holds the trim rows at the project's corners only (four, and sf_hot since the H2
+       repair), and the 30-sample trimmed figures come from make trim-mc, outside CI.
+     - trim bench at every corner; make trim-mc, recorded in the datasheet
    * - E4
      - Trimmed goals of 0.5 % at the corners and 1.0 % for every sample are below the plan's own
        3-sigma sums.

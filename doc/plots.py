@@ -14,7 +14,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DOC = ROOT / "doc"
-CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+CORNERS = ["tt", "sf_hot", "ss_hot", "ss_cold", "ff_cold"]
 
 
 def table(path):
@@ -41,11 +41,11 @@ def trips(run):
     with open(run / "spec" / "values.csv") as handle:
         for row in csv.DictReader(handle):
             rows[row["row"], row["where"]] = float(row["value"])
-    temperatures = {"tt": 27, "ss_hot": 125, "ss_cold": -40, "ff_cold": -40}
+    temperatures = {"tt": 27, "sf_hot": 125, "ss_hot": 125, "ss_cold": -40, "ff_cold": -40}
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.4))
     sweep = list(range(-40, 126, 5))
     for axis, low_range, row, nominal in ((axes[0], False, "trip_h", 1.080), (axes[1], True, "trip_l", 0.810)):
-        for corner, colour in zip(CORNERS, ["k", "tab:red", "tab:blue", "tab:green"]):
+        for corner, colour in zip(CORNERS, ["k", "tab:purple", "tab:red", "tab:blue", "tab:green"]):
             values = parameters(run / "spec" / "model" / corner / "model_parameters.txt")
             axis.plot(sweep, [model_trip(values, low_range, True, celsius) for celsius in sweep], color=colour,
                       label=f"{corner} model")
