@@ -123,7 +123,7 @@ Electrical characteristics
 --------------------------
 
 Every figure in this table comes from the final sign-off run (`.ci/run` on a fresh clone of
-commit 2739393 with an empty HOME, `signoff run` on signoff/sentry.toml and
+commit e57f1ff with an empty HOME, `signoff run` on signoff/sentry.toml and
 signoff/sentry_bgr_core.toml, both SIGNOFF PASS) unless its note names another run. The model
 bench's block runs are part of that run. Min and max are taken over the five corners tt (3.3 V,
 27 C), sf_hot (slow NMOS and fast PMOS, 2.7 V, 125 C), ss_hot (2.7 V, 125 C), ss_cold (2.7 V,
@@ -149,14 +149,14 @@ from block runs at that corner.
    * - Range H falling trip, untrimmed
      - 1.0760
      - 1.0795
-     - 1.0857
+     - 1.0859
      - V
      - schematic
      - limit 1.0476 to 1.1124
    * - Range L falling trip, untrimmed
      - 0.8068
      - 0.8096
-     - 0.8142
+     - 0.8144
      - V
      - schematic
      - limit 0.7857 to 0.8343
@@ -196,7 +196,7 @@ from block runs at that corner.
      - schematic
      - own limit 0.5
    * - Range H hysteresis
-     - 26.2
+     - 26.1
      - 26.9
      - 27.2
      - mV
@@ -211,7 +211,7 @@ from block runs at that corner.
      - limit 10 to 40
    * - Range H falling trip, sigma from mismatch
      -
-     - 10.6
+     - 8.8
      -
      - mV
      - schematic
@@ -238,29 +238,29 @@ from block runs at that corner.
      - schematic
      - limit 2
    * - Reference within 1 %, VDDA 0 to 2.7 V in 10 us
-     - 22.1
-     - 23.0
-     - 27.7
+     - 22.4
+     - 23.3
+     - 32.9
      - us
      - schematic
      - limit 40
    * - Reset release, same ramp
-     - 27.3
-     - 28.3
-     - 32.8
+     - 32.2
+     - 34.6
+     - 42.5
      - us
      - schematic
      - limit 50, 64 cycles
    * - Release after the reference settles, same ramp
-     - 3.5
-     - 5.2
-     - 6.2
+     - 5.7
+     - 11.3
+     - 15.7
      - us
      - schematic
-     - at least 0
+     - limit 0; own limit 3
    * - Bias within 10 %, same ramp
-     - 13.6
-     - 15.1
+     - 13.7
+     - 15.2
      - 17.1
      - us
      - schematic
@@ -268,21 +268,21 @@ from block runs at that corner.
    * - Reference error at release, VDDA ramps of 30 and 200 us
      - 0.05
      - 0.05
-     - 0.29
+     - 0.22
      - %
      - schematic
      - own limit 1
    * - Reference error, VDDA 2.7 to 3.6 V in 1 us and back
      - 0.67
-     - 0.80
-     - 0.87
+     - 0.82
+     - 0.91
      - %
      - schematic
      - own limit 1; reset stays released
    * - Reference error, VDDA 2.7 to 3.6 V in 100 ns and back
-     - 1.04
      - 1.13
-     - 1.15
+     - 1.32
+     - 1.36
      - %
      - schematic
      - vdda_step bench; reset stays released
@@ -293,20 +293,34 @@ from block runs at that corner.
      - %
      - schematic
      - own limit 1
-   * - Reference error at release after a 20 us VDDA dip to 1.2 V
+   * - Reference error at each release, VDDA dips to 1.5 and 1.2 V for 20 us, 0.1 us returns
      - 0.01
-     - 0.19
-     - 0.82
+     - 0.03
+     - 0.05
+     - %
+     - schematic
+     - own limit 1
+   * - vbg peak after those returns
+     - 1.049
+     - 1.050
+     - 1.056
+     - V
+     - schematic
+     - own limit 1.5; 1.04 to 1.06 V settled
+   * - Reference error at release after a 20 us VDDA dip to 1.2 V
+     - 0.002
+     - 0.03
+     - 0.04
      - %
      - schematic
      - vdda_held bench
    * - Bandgap loop phase margin
      - 59.4
      - 65.2
-     - 69.7
+     - 73.5
      - deg
      - schematic
-     - limit 50; unity gain 44 to 84 kHz
+     - limit 50; unity gain 39 to 84 kHz
    * - VDDA current
      -
      - 11.3
@@ -316,7 +330,7 @@ from block runs at that corner.
      - tt only; limit 40
    * - Power-down current
      -
-     - 5.0
+     - 5.2
      -
      - nA
      - schematic
@@ -329,35 +343,35 @@ from block runs at that corner.
      - extracted core
      - core alone
    * - VDDA good, rising
-     - 2.33
-     - 2.40
-     - 2.52
+     - 2.35
+     - 2.41
+     - 2.54
      - V
      - schematic
      - model bench block run
    * - VDDA good, falling
-     - 2.03
-     - 2.07
-     - 2.15
+     - 2.01
+     - 2.06
+     - 2.13
      - V
      - schematic
      - model bench block run
-   * - Ready after VDDA becomes good, first power-up
-     - 12.8
-     - 12.8
-     - 18.1
+   * - Ready after VDDA becomes good, first power-up or return from 1.8 V
+     - 19.0
+     - 19.1
+     - 26.0
      - us
      - schematic
      - model bench block run
    * - Ready after pd falls
-     - 11.4
-     - 12.8
-     - 17.8
+     - 18.2
+     - 19.7
+     - 26.6
      - us
      - schematic
      - model bench block run
    * - Model against transistors, range H falling trip
-     - 0.026
+     - 0.001
      - 0.048
      - 0.049
      - mV
@@ -381,7 +395,7 @@ from block runs at that corner.
 The range H falling trip over 300 mismatch samples at tt is given under Mismatch below. The
 transistor-level timer rows (VDD_AON rising last, dropping to 0 V, dipping to 0.5 V, and rail
 dips of 0.2 to 1 us) pass at tt, where they run. Every whole-monitor sequence (function,
-vdda_droop, vdda_held, slow_ramp, range_change) passes at every corner.
+vdda_droop, vdda_held, vdda_fast_return, slow_ramp, range_change) passes at every corner.
 
 .. figure:: trip_temperature.png
 
@@ -610,9 +624,12 @@ start-up has handed over and VDD_AON is good, and the ready detector's open-drai
 rst_n low while VDD_AON is too low for the timer. The benches cover VDDA rising with the rail and
 VDD_AON present (startup, every corner), and VDD_AON rising last, dropping to 0 V and dipping to
 0.5 V (aon_rise, aon_return and aon_dip, tt). With VDDA ramped in 10 us to 2.7 V, reset releases
-27 to 33 us after the start of the ramp. A VDDA sag below 2.03 to 2.15 V asserts reset. In the
-model bench's ramp run (VDDA down to 1.8 V and back at 50 mV/us) ready returned 0.56 to 0.70 us
-after VDDA was good again, and the reset followed one whole count later.
+32.2 to 42.5 us after the start of the ramp, at least 5.7 us after vref is within
+1 % of its final value: the ready detector waits a settle delay of about 6 us after the reference
+flag and bgok. A VDDA sag below 2.01 to 2.13 V asserts reset and holds the bandgap's output device off, so
+the bandgap powers up again when VDDA is good. In the model bench's ramp run (VDDA down to 1.8 V
+and back at 50 mV/us) ready returned 13.9 to 21.2 us after VDDA was good again, and the
+reset followed one whole count later.
 
 At the cold corners. `make aon-corners` ran the VDD_AON drop and dip (aon_drop: VDD_AON falls to
 0 V for 2 us and returns, then dips to 0.5 V for 1 us, each after a whole release) with the timer
@@ -622,8 +639,8 @@ each event began until the release, which came 65.4 and 65.1 clocks after unread
 ss_cold and 65.4 and 65.6 clocks at ff_cold. Both returns thus ended in a whole count, so the
 timer needs no clear of its own at these corners.
 
-Power-down. pd high opens both strings, stops the bias and holds reset asserted, and draws 5.0 nA
-at tt. After pd falls, the bias and the bandgap start again, ready returns after 11.4 to 17.8 us,
+Power-down. pd high opens both strings, stops the bias and holds reset asserted, and draws 5.2 nA
+at tt. After pd falls, the bias and the bandgap start again, ready returns after 18.2 to 26.6 us,
 and reset releases one count later with the reference settled. vbg is discharged in power-down,
 so the bandgap restarts from zero after a pd pulse (function bench, 3 us pulse, every corner).
 
@@ -642,13 +659,16 @@ to VDDA (trim bench, row trim_pin_current, at most 100 nA) and nothing in power-
 driven pin draws no other current.
 
 VDDA steps. The reference holds within 1 % of its settled value through a VDDA step from 2.7 to
-3.6 V in 1 us and back (0.67 to 0.87 %), and within 0.34 % through a droop from 3.6 to 2.7 V in
+3.6 V in 1 us and back (0.67 to 0.91 %), and within 0.34 % through a droop from 3.6 to 2.7 V in
 30 us and back, with the rail good and the reset released throughout (vdda_step and vdda_droop
-benches, every corner). The same step in 100 ns moves vref by 1.04 to 1.15 % for a few
+benches, every corner). The same step in 100 ns moves vref by 1.13 to 1.36 % for a few
 microseconds, and the reset stays released there too (vdda_step bench). A dip that stops the
-bias asserts the reset through the VDDA-good term. After a 20 us dip to 1.2 V that returns in
-1 us the power-up runs again, and the reset releases with vref within 0.82 % of its settled value
-(vdda_held bench, every corner). Returns faster than that are listed under Not met or not done.
+bias, or takes VDDA below its good level, asserts the reset and reruns the bandgap's power-up on
+the return. After a 20 us dip to 1.2 V that returns in 1 us the reset releases with vref within
+0.04 % of its settled value (vdda_held bench, every corner). Dips to 1.5 V and to 1.2 V for
+20 us with 0.1 us returns leave vbg at most 1.056 V after the return, and the reset releases
+22.1 to 29.7 us after the return with vref within 0.054 % (vdda_fast_return bench, every
+corner).
 
 Loading. vrail sees the rail string, about 1.2 MOhm, and 0.1 pF of tap wiring. The hysteresis
 tap switches carry no DC current, so a source resistance of a few ohms adds no trip error. For
@@ -687,8 +707,8 @@ supply range, the trim step from operating points of the reference string at cod
 string alone, and the offsets and delays from the comparator alone (with its bias and a level
 shifter load) on 0.6 mV/us ramps and 100 ns steps of 10 and 80 mV. The ready behaviour uses the
 VDDA-good thresholds and ready delays of the ramp run in the table above. The model waits the
-first power-up's delay after every return of VDDA, which is longer than the 0.56 to 0.70 us that
-the transistors took after the ramp run's sag to 1.8 V. The model's delay covers the comparator
+longer of the first power-up's delay and the delay after the ramp run's sag to 1.8 V after every
+return of VDDA; on transistors both include a power-up of the bandgap. The model's delay covers the comparator
 alone (0.31 to 0.40 us for the 100 ns steps; model, final sign-off run), without the level
 shifter, divider and timer of the transistor rows. At codes 01111 and 10000 the model's range H
 trip lies within 0.08 mV of the transistors' at every corner.
@@ -802,6 +822,18 @@ the sigma of the trimmed trip. No trimmed sample is more than 1.0 % from nominal
 At ff_cold two samples (18 and 20) gave no trim figure. The operating point of one of their runs
 failed gmin and source stepping, ngspice fell back to its transient operating point, and the
 bench stopped the run, as it does for any such start.
+
+Start-up and trip over mismatch at sf_hot and ss_hot. `make startup-mc` ran the startup bench
+(VDDA 0 to 2.7 V in 10 us, rail at 1.2 V) with the kit's mismatch models on every device over
+seeds 1 to 30 at sf_hot and at ss_hot, on commit e57f1ff (schematic, core extracted).
+Every sample ran. At sf_hot vref was within 1 % after 31.7 to 33.8 us and the reset released
+after 36.8 to 39.7 us, 5.0 to 6.2 us later (sigma 0.29 us); at ss_hot after 27.3 to 29.5 us and
+35.8 to 38.4 us, 8.4 to 9.6 us later. The bias was within 10 % after at most 17.9 us. No sample
+released less than 3 us after vref was within 1 %. `make mc CORNER=sf_hot` ran the trip bench over seeds 1 to 30 at sf_hot on commit
+aa59087: every sample gave a trip, with a range H sigma of 11.1 mV (1.0658 to 1.1092 V) and a
+range L sigma of 8.2 mV (0.8003 to 0.8307 V), and no sample outside either 3 % window. Before the
+trip bench started from its own transient operating point, 1 of those 30 samples found no
+operating point.
 
 Not met or not done
 -------------------

@@ -794,6 +794,20 @@ sign-off run that the README names.
      - The tighter charge tolerance multiplied the steps of the benches with the timer on
        transistors: dips_short took 917 s in place of 479 s, and aon_drop and dips_long ran
        past 22 minutes.
-     - The option is set in the two benches that need it (slow_ramp, vdda_fast_return) and not
-       in the sign-off options. That run also showed the time reversals of the entry above.
+     - The option is set where runs needed it, in slow_ramp, vdda_fast_return and the 2 us
+       VDDA ramp that starts the other whole-monitor benches, and not in the sign-off options.
+       That run also showed the time reversals of the entry above. A second clean-clone run
+       without it in the ramp start stopped in step and iq at tt, 0.95 us after VDDA reached its
+       level, with 'timestep too small' in an npn13G2.
+   * - The third clean-clone run (commit e57f1ff) passed on both configurations in 25.5 minutes
+       of wall time and 148 CPU-minutes. Its log notes, for the trip bench and the four benches
+       with the timer on transistors, that an operating point converged only by ngspice's
+       transient fallback.
+     - The sign-off reads ngspice's line "Transient op started" as a fallback. In those benches
+       the transient operating point is the start that the bench sets (optran with Newton, gmin
+       and source stepping off), not a fallback after failed guesses.
+     - Recorded here and in the README. The benches check the end state of that start, and the
+       start check still fails any run where the line follows failed stepping. make
+       startup-mc ran beside that CI run at the lowest priority, so the run's wall time may
+       read a little long; its CPU time is its own.
 

@@ -35,7 +35,12 @@ fuses give the untrimmed monitor.
 
 The bandgap amplifier is built to hold vref while VDDA moves. Its Miller capacitor goes into the
 source of an NMOS cascode, its input pair has its body on the tail, its cascode gate is filtered,
-and the clamp on its output device reads the bias-present node through a buffer. A step of VDDA
+and the clamp on its output device reads the bias-present node through a buffer. That node is
+emptied whenever the bias current stops, and the buffer's first stage is a NAND with the ready
+detector's VDDA-good flag, so a VDDA dip below the good level holds the output device off and
+every return reruns the bandgap's power-up: a return from 1.5 or 1.2 V in 0.1 us leaves vbg
+below 1.06 V. The ready detector waits a settle delay after the reference flag and bgok, so the
+reset releases at least 3 us after vref is within 1 % at every corner, sf at 125 C included. A step of VDDA
 from 2.7 to 3.6 V in 1 us and back moves vref by under 1 % at every corner, and the trim tree's
 code inverters run from a filtered supply so that the switch gates do not couple the step into
 vref. The ready detector holds rst_n low through two VDDA-driven open-drain pull-downs while the
@@ -66,10 +71,12 @@ bench that includes the core simulates its extracted netlist.
 
 ## Results
 
-The figures below come from `make test` run by `.ci/run` on a fresh clone of commit 2739393
+The figures below come from `make test` run by `.ci/run` on a fresh clone of commit e57f1ff
 with an empty HOME (`signoff run` on signoff/sentry.toml, then on signoff/sentry_bgr_core.toml).
 Both configurations end with SIGNOFF PASS, and the five planted faults are caught. The whole run
-took 21.8 minutes of wall time and 137 CPU-minutes (user plus system) on 8 cores. Every block is
+took 25.5 minutes of wall time and 148 CPU-minutes (user 8812 s plus system 58 s) on 8 cores. The rows run
+at five corners: tt, sf_hot (slow NMOS and fast PMOS, 2.7 V, 125 C), ss_hot, ss_cold and ff_cold.
+Every block is
 simulated as its schematic, with junction areas and estimated wire loads, except the bandgap
 core, which is its extracted layout in every bench that contains it. The sign-off command prints the monitor's rows as "met on the schematic" because
 that configuration is of kind models. The timer is its mapped gate netlist co-simulated in
@@ -80,27 +87,30 @@ table and the runs made outside CI.
 
 | row | limit | worst | at |
 |---|---|---|---|
-| trip_h, range H falling trip | 1.0476 to 1.1124 V | 1.0857 V | ss_hot |
-| trip_l, range L falling trip | 0.7857 to 0.8343 V | 0.8142 V | ss_hot |
-| hyst_h, hyst_l | 10 to 40 mV | 26.2 to 27.2, 21.0 to 21.9 mV | every corner |
-| trip_h_sigma, 30 samples | at most 16.2 mV | 10.6 mV | tt |
+| trip_h, range H falling trip | 1.0476 to 1.1124 V | 1.0859 V | sf_hot |
+| trip_l, range L falling trip | 0.7857 to 0.8343 V | 0.8144 V | sf_hot |
+| hyst_h, hyst_l | 10 to 40 mV | 26.1 to 27.2, 21.0 to 21.9 mV | every corner |
+| trip_h_sigma, 30 samples | at most 16.2 mV | 8.8 mV | tt |
 | delay_h, delay_l | at most 2 us | 0.56, 0.50 us | ss_cold |
-| startup_reference, vref within 1 % | at most 40 us | 27.7 us | ss_hot, 2.7 V |
-| startup_release | at most 50 us | 32.8 us | ss_cold, 2.7 V |
-| startup_order, release after vref settles | at least 0 us | 3.5 us | ss_hot, 2.7 V |
+| startup_reference, vref within 1 % | at most 40 us | 32.9 us | sf_hot, 2.7 V |
+| startup_release | at most 50 us | 42.5 us | ss_cold, 2.7 V |
+| startup_order, release after vref settles | at least 0 us | 5.7 us | sf_hot, 2.7 V |
+| startup_settled_release, the same | at least 3 us | 5.7 us | sf_hot, 2.7 V |
 | startup_bias, bias within 10 % | at most 20 us | 17.1 us | ss_hot, 2.7 V |
 | bandgap_phase_margin | at least 50 deg | 59.4 deg | ff_cold |
 | vdda_current | at most 40 uA | 11.3 uA | tt |
-| powerdown_current (stretch) | at most 50 nA | 5.0 nA | tt |
+| powerdown_current (stretch) | at most 50 nA | 5.2 nA | tt |
 | trip_h_drift (stretch) | at most 8 mV | 1.3 mV | tt |
 | trim_error_h, trim_error_l, trimmed | at most 0.7 % | 0.18, 0.16 % | ss_cold |
 | trim_dnl | at most 0.5 LSB | 0.029 LSB | ff_cold |
 | trim_pin_current, pin driven high | at most 100 nA | 34.4 nA | ss_hot |
-| vdda_step, vref error, 1 us steps | at most 1 % | 0.87 % | ff_cold |
+| vdda_step, vref error, 1 us steps | at most 1 % | 0.91 % | ff_cold |
 | vdda_droop_reference, vref error | at most 1 % | 0.34 % | ff_cold |
-| slow_ramp, vref error at release | at most 1 % | 0.29 % | ss_hot |
+| slow_ramp, vref error at release | at most 1 % | 0.22 % | sf_hot |
+| fast_return_reference, vref error at each release after 0.1 us VDDA returns | at most 1 % | 0.054 % | ss_hot |
+| fast_return_peak, vbg after those returns | at most 1.5 V | 1.056 V | ff_cold |
 | model_trip_h, model_trip_l, model_trim | at most 5 mV | 0.05, 0.14, 0.08 mV | model |
-| model_fall_h, model's own range H trip | 1.0476 to 1.1124 V | 1.0856 V | ss_hot |
+| model_fall_h, model's own range H trip | 1.0476 to 1.1124 V | 1.0858 V | sf_hot |
 | logic_bench, logic_reset, failed checks | 0 | 0 | Icarus |
 | flow_violations | 0 | 0 | routed timer |
 | flow setup and hold slack, slow and fast | at least 0 ns | 4.63, 0.290, 4.85, 0.092 ns | routed timer, 5 % derate |
@@ -114,15 +124,20 @@ and its layout measures 14774 um2. The planted faults are a wrong tap length in 
 release compare one count short (fails the logic bench), two swapped bits in the trim tree's
 generator (fails trim_dnl) and one Q1 base left open in the layout script (fails LVS).
 
-Runs outside CI are recorded in the datasheet, failures too. The main ones: `make trim-mc` (30
-seeds at tt, trimmed at 27 C and measured at -40 and 125 C, commit fbfef5a) kept every sample
-within 1.0 % of nominal, with the worst at 0.705 % on range H and 0.81 % on range L. `make mc
-SAMPLES=300` (commit 152087a) gave a range H sigma of 10.2 mV with no sample outside 3 %, and its
-npn step failed on one seed until its deck took the sign-off options (commit 2739393). Over 30
-seeds at ss_hot one untrimmed sample fell outside each 3 % window and every trimmed one stayed
-within 0.6 %, and at ff_cold 2 of 30 trim runs stopped on an operating point that came from
-ngspice's transient fallback. `make dip-sweep`, `make aon-corners` and `make soa` ran on commit
-fbfef5a.
+Runs outside CI are recorded in the datasheet, failures too. The main ones: `make mc
+CORNER=sf_hot` (30 seeds, commit aa59087) gave a trip for every sample, with a range H sigma of
+11.1 mV and no sample outside either 3 % window. `make startup-mc` (seeds 1 to 30 at sf_hot and at ss_hot, commit e57f1ff) ran every sample:
+the reset released 5.0 to 6.2 us after vref was within 1 % at sf_hot and 8.4 to 9.6 us at
+ss_hot, against the own row's 3 us, within 39.7 us of the ramp's start. `make trim-mc` (30 seeds at tt,
+trimmed at 27 C and measured at -40 and 125 C, commit fbfef5a) kept every sample within 1.0 % of
+nominal, with the worst at 0.705 % on range H and 0.81 % on range L. `make mc SAMPLES=300`
+(commit 152087a) gave a range H sigma of 10.2 mV with no sample outside 3 %, and its npn step
+failed on one seed until its deck took the sign-off options (commit 2739393). Over 30 seeds at
+ss_hot one untrimmed sample fell outside each 3 % window and every trimmed one stayed within
+0.6 %, and at ff_cold 2 of 30 trim runs stopped on an operating point that came from ngspice's
+transient fallback (commit 152087a, before the starts of this work). `make dip-sweep`, `make
+aon-corners` and `make soa` ran on commit fbfef5a, before the circuit changes of the VDDA-dip and
+release work, and were not run again.
 
 The specification asks for an own script that measures rule LU.b and the wide-metal spacing
 rules. It is not written. The sign-off drc runs the kit's KLayout deck, whose tables hold those
@@ -155,7 +170,8 @@ again and ran the trip bench at tt in 60 s.
 | sim | function bench at one corner (CORNER=tt by default) |
 | trip | trip bench at one corner, nominal devices |
 | model | the model bench at one corner (CORNER=tt by default), then the model's trip table beside the transistors' |
-| mc | trip bench at tt over SAMPLES fixed seeds (30 by default), then sigma(vbg) from the npn13G2 mismatch alone |
+| mc | trip bench at one corner (CORNER=tt by default) over SAMPLES fixed seeds (30 by default), then at tt sigma(vbg) from the npn13G2 mismatch alone |
+| startup-mc | startup bench at sf_hot and ss_hot over SAMPLES fixed seeds, outside CI |
 | trim-mc | trim bench at tt over SAMPLES fixed seeds, trimmed at 27 C and measured at -40 and 125 C, outside CI |
 | timer | maps the timer onto sg13g2_stdcell, then runs the logic bench, the reset test and the OpenROAD flow through signoff sim |
 | reference-divider | types out the reference string with its trim taps from `analog/gen_ref_divider.py` |
@@ -181,38 +197,52 @@ needs matplotlib from PyPI (`python3 -m pip install matplotlib`), which only tha
 
 The whole-monitor benches run the timer as its mapped gate netlist, compiled with the kit's
 Verilog cells and run by Icarus through ngspice's d_cosim, with its clock from a digital
-oscillator. The aon and dip benches run the same timer as sg13g2_stdcell transistors with an
-analog clock through 50 ohm and a step limit of 4 or 5 ns, over 10 to 30 us that start with VDDA
-and the rail settled. Benches that do not test start-up begin from the running operating point.
-Every bench that includes the bandgap core simulates its extracted netlist. The spice options add
-gmin of 1e-11 S and 10 fF on every node, without which whole-monitor runs could stop with
-'timestep too small' after a NaN at a clock or ready edge.
+oscillator, and a step limit of 50 ns, half a clock period. The aon and dip benches run the same
+timer as sg13g2_stdcell transistors with an analog clock through 50 ohm and a step limit of 4 or
+5 ns, over 10 to 30 us. Every bench that includes the bandgap core simulates its extracted
+netlist. The spice options add gmin of 1e-11 S and 10 fF on every node, without which
+whole-monitor runs could stop with 'timestep too small' after a NaN at a clock or ready edge.
+The ramp starts, the slow ramps and the fast VDDA returns set a charge tolerance of 1e-16 C,
+without which those runs stopped in an npn13G2 of the core at fast VDDA edges.
+
+No bench starts from guesses of the running state where they fail to converge (the design notes
+give the cases). The whole-monitor benches that do not test start-up ramp VDDA from 0 V in 2 us
+and place their events from 50 us on, after checking that the reset is released and vref is
+steady. The trip bench and the aon and dip benches start from a power-up that they set
+themselves: ngspice's transient operating point, 80 us from 0 V on every node, whose end state
+they check. The loop, drift and temperature benches start from temperature-aware guesses. After
+every deck bench's run, benches/start_check.py fails the run, with a message, when ngspice fell
+back to its transient operating point because the guesses, gmin and source stepping failed.
+The sign-off log notes, for the trip, aon and dip benches, that an operating point converged
+only by ngspice's transient fallback: it reads the line that ngspice prints for the start that
+these benches set on purpose.
 
 | bench | simulated circuit | timer | wall time at tt |
 |---|---|---|---|
-| function | monitor from a VDDA ramp: release, brown-outs on both ranges, VDDA dip, pd | co-simulated | 89 s |
-| trip | analog path from bias to level shifter, rail swept on both ranges | none | 40 s |
-| step | monitor, settled, 100 ns rail steps on both ranges | co-simulated | 24 s |
-| startup | monitor, 10 us VDDA ramp at 2.7 V | co-simulated | 38 s |
+| function | monitor from a VDDA ramp: release, brown-outs on both ranges, VDDA dip, pd | co-simulated | 53 s |
+| trip | analog path from bias to level shifter, from a 60 us transient operating point, rail swept on both ranges | none | 51 s |
+| step | monitor from a 2 us VDDA ramp, 100 ns rail steps on both ranges | co-simulated | 46 s |
+| startup | monitor, 10 us VDDA ramp at 2.7 V | co-simulated | 19 s |
 | loop | bias, amplifier, core and reference string, loop broken at the inputs | none | 5 s |
-| iq | monitor, settled, running and powered down | co-simulated | 32 s |
-| drift | analog path from bias to level shifter, over temperature | none | 54 s |
-| slow_ramp | monitor, VDDA ramps of 30 and 200 us | co-simulated | 164 s |
-| vdda_droop | monitor, settled, VDDA 3.6 to 2.7 V in 30 us and back, three cases | co-simulated | 121 s |
-| vdda_step | monitor, settled, VDDA 2.7 to 3.6 V and back in 1 us and in 100 ns | co-simulated | 55 s |
-| vdda_held | monitor, VDDA held at 1.0, 1.5 and 2.0 V, then a dip to 1.2 V | co-simulated | 95 s |
-| range_change | monitor, settled, range_l changed at 1.2 and 0.9 V, trim codes loaded at 1.2 V | co-simulated | 36 s |
-| aon_rise | monitor, settled, VDD_AON rising last | transistors | 235 s |
-| aon_drop | monitor, settled, VDD_AON dropping to 0 V and returning, then dipping to 0.5 V | transistors | 712 s |
-| dips_short | monitor, settled, range H rail dips of 0.2 and 0.35 us | transistors | 479 s |
-| dips_long | monitor, settled, range H rail dips of 0.5 and 1 us | transistors | 698 s |
-| model | bandgap, reference string, ready detector, rail string and comparator alone, the analog path's falling trips, and the model in Icarus | none | 133 s |
-| trim | analog path at 27 C and at the corner, with the trim pins driven high once, then the reference string alone at 32 codes | none | 70 s |
+| iq | monitor from a 2 us VDDA ramp, running and powered down | co-simulated | 69 s |
+| drift | analog path from bias to level shifter, over temperature | none | 71 s |
+| slow_ramp | monitor, VDDA ramps of 30 and 200 us | co-simulated | 77 s |
+| vdda_droop | monitor from a 2 us VDDA ramp, VDDA 3.6 to 2.7 V in 30 us and back, three cases | co-simulated | 62 s |
+| vdda_step | monitor from a 2 us VDDA ramp, VDDA 2.7 to 3.6 V and back in 1 us and in 100 ns | co-simulated | 42 s |
+| vdda_held | monitor, VDDA held at 1.0, 1.5 and 2.0 V, then a dip to 1.2 V | co-simulated | 30 s |
+| vdda_fast_return | monitor from a 2 us VDDA ramp, VDDA dips to 1.5 and 1.2 V for 20 us with 0.1 us returns | co-simulated | 74 s |
+| range_change | monitor from a 2 us VDDA ramp, range_l changed at 1.2 and 0.9 V, trim codes loaded at 1.2 V | co-simulated | 54 s |
+| aon_rise | monitor from an 80 us transient operating point, VDD_AON rising last | transistors | 250 s |
+| aon_drop | monitor from an 80 us transient operating point, VDD_AON dropping to 0 V and returning, then dipping to 0.5 V | transistors | 724 s |
+| dips_short | monitor from an 80 us transient operating point, range H rail dips of 0.2 and 0.35 us | transistors | 472 s |
+| dips_long | monitor from an 80 us transient operating point, range H rail dips of 0.5 and 1 us | transistors | 677 s |
+| model | bandgap, reference string, ready detector, rail string and comparator alone, the analog path's falling trips, and the model in Icarus | none | 165 s |
+| trim | analog path at 27 C and at the corner, with the trim pins driven high once, then the reference string alone at 32 codes | none | 72 s |
 | logic | model and timer RTL, and the mapped gates with the kit's cell models, in Icarus | RTL and gates | under 1 s |
-| flow | the timer through OpenROAD-flow-scripts, ihp-sg13g2, from the committed netlist | routed | 50 s |
+| flow | the timer through OpenROAD-flow-scripts, ihp-sg13g2, from the committed netlist | routed | 54 s |
 | bgr_core | extracted core with the amplifier inputs as load, branch balance | none | under 10 s |
 
 The wall times are those of single-thread runs in the CI run named under Results, with eight
 runs sharing eight cores. The model bench runs its ramp run beside its block runs, two ngspice
-processes at a time. In that run the monitor's spec check took 16.9 minutes and its planted
-faults 4.7 minutes.
+processes at a time. In that run the monitor's spec check took 19.0 minutes and its planted
+faults 6.3 minutes.
