@@ -66,7 +66,8 @@ xnqual qual_b qual vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u p
 * settle delay of the reference, one bias leg into 1.2 pF
 * the flag at 88 to 94 % of vbg rises while the loop still has its last 10 % to close, which
 * takes up to 7 us at sf, 125 C. sdly charges while vrdy is above its threshold and bgok is
-* high, and crosses its inverter 5 to 7 us later, so ready follows the settled reference.
+* high; about 0.28 uA into 1.2 pF reaches the inverter's threshold near 1.2 V in about 5 us (by
+* hand), and the startup bench shows the release 5.7 to 15.7 us after vref is within 1 %.
 * either flag empties the capacitor within 0.1 us and restarts the delay. the vdda and
 * vdd_aon terms clear ready through qual at once and add no delay on their return, since a
 * vdda dip that stops the reference also clears bgok.

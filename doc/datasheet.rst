@@ -625,8 +625,8 @@ rst_n low while VDD_AON is too low for the timer. The benches cover VDDA rising 
 VDD_AON present (startup, every corner), and VDD_AON rising last, dropping to 0 V and dipping to
 0.5 V (aon_rise, aon_return and aon_dip, tt). With VDDA ramped in 10 us to 2.7 V, reset releases
 32.2 to 42.5 us after the start of the ramp, at least 5.7 us after vref is within
-1 % of its final value: the ready detector waits a settle delay of about 6 us after the reference
-flag and bgok. A VDDA sag below 2.01 to 2.13 V asserts reset and holds the bandgap's output device off, so
+1 % of its final value: the ready detector waits a settle delay, one bias leg charging 1.2 pF,
+after the reference flag and bgok. A VDDA sag below 2.01 to 2.13 V asserts reset and holds the bandgap's output device off, so
 the bandgap powers up again when VDDA is good. In the model bench's ramp run (VDDA down to 1.8 V
 and back at 50 mV/us) ready returned 13.9 to 21.2 us after VDDA was good again, and the
 reset followed one whole count later.

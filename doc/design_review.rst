@@ -379,7 +379,7 @@ the next piece of work.
        percent was not seen by the ready qualification.
      - high
      - A settle delay in the ready detector: one bias leg charges 1.2 pF once the vrdy flag and
-       bgok agree, and ready waits for it, 5 to 7 us. sf_hot joins the project's corners.
+       bgok agree, and ready waits for it. sf_hot joins the project's corners.
      - startup bench at every corner, own row startup_settled_release (at least 3 us); make
        startup-mc at sf_hot and ss_hot, recorded in the datasheet and README
    * - H8
