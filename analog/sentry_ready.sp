@@ -8,8 +8,8 @@ xleg_rdy_top leg_rdy vbp vdda vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8
 xleg_rdy thr_rdy vbp leg_rdy vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 xin_rdy thr_rdy vrdy vss vss sg13_hv_nmos w=0.5u l=17u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 
-* vdda_low, high while vdda is below its good threshold, also empties the bandgap
-* amplifier's bias-present node
+* vdda_low, high while vdda is below its good threshold, also holds the bandgap amplifier's
+* output device off, through the nand of its bias-present buffer
 xleg_vdda_top leg_vdda vbp vdda vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 xleg_vdda vdda_low vbp leg_vdda vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 xin_vdda vdda_low vdda_tap vss vss sg13_hv_nmos w=0.5u l=20u as=0.2p ad=0.2p ps=1.8u pd=1.8u
