@@ -5,11 +5,10 @@ onerail-sentry VDDA dips with fast returns
 .include $ROOT/benches/monitor_harness.sp
 .include $ROOT/benches/monitor_start.sp
 
-* a charge tolerance of 1e-16 C carries the extracted core's npn13G2 through the 0.1 us
-* returns, where the default one stopped with 'timestep too small' at tt. reltol of 1e-4 did
-* too, but then ngspice stepped back over the timer's release edges, which the timer in icarus
-* cannot follow ('time reversal').
-.option chgtol=1e-16
+* the start's charge tolerance of 1e-16 C also carries the extracted core's npn13G2 through the
+* 0.1 us returns, where the default one stopped with 'timestep too small' at tt. reltol of 1e-4
+* did too, but then ngspice stepped back over the timer's release edges, which the timer in
+* icarus cannot follow ('time reversal').
 
 * VDDA from 0 V to the corner's supply in 2 us with the rail at 1.2 V on range H. VDD_AON
 * rises in 0.5 us from 0.1 us, so the timer starts cleared.

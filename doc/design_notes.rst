@@ -772,7 +772,8 @@ sign-off run that the README names.
    * - The VDDA fast-return bench stopped at tt with 'timestep too small' in an npn13G2 of the
        extracted core, at the first 0.1 us return.
      - The default tolerances let the core's first step after the return fail.
-     - The bench sets chgtol to 1e-16 C. reltol of 1e-4 with it carried the returns too, but with
+     - chgtol of 1e-16 C, now set by the ramp start that the bench includes. reltol of 1e-4 with
+       it carried the returns too, but with
        the 50 ns step limit ngspice then stepped back over the timer's release edges, which the
        timer in Icarus reports as a time reversal, an error, at ff_cold, sf_hot and ss_cold.
    * - The work's new rows and the corner sf_hot brought the estimate of a CI run to about
