@@ -795,8 +795,9 @@ sign-off run that the README names.
      - The tighter charge tolerance multiplied the steps of the benches with the timer on
        transistors: dips_short took 917 s in place of 479 s, and aon_drop and dips_long ran
        past 22 minutes.
-     - The option is set where runs needed it, in slow_ramp, vdda_fast_return and the 2 us
-       VDDA ramp that starts the other whole-monitor benches, and not in the sign-off options.
+     - The option is set where runs needed it, in slow_ramp and in the 2 us VDDA ramp that
+       starts the whole-monitor benches (vdda_fast_return among them), and not in the sign-off
+       options.
        That run also showed the time reversals of the entry above. A second clean-clone run
        without it in the ramp start stopped in step and iq at tt, 0.95 us after VDDA reached its
        level, with 'timestep too small' in an npn13G2.
