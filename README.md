@@ -159,11 +159,11 @@ make test    # the test command: timer netlists, reference string, unit tests, c
              # extraction, then signoff run on each configuration at the top of signoff/
 ```
 
-A first run needs nothing built before. On a fresh clone of commit 152087a with an empty HOME,
+A first run needs nothing built before. On a fresh clone of commit 5e637f8 with an empty HOME,
 `make sim` synthesised the timer and built its Icarus image, drew and extracted the bandgap core
-and ran the function bench at tt in 109 s of wall time, and printed the figures of the sequence
-with the rows function and function_typical met. `make trip` then drew and extracted the core
-again and ran the trip bench at tt in 60 s.
+and ran the function bench at tt in 60 s of wall time, and printed the figures of the sequence
+with the rows function and function_typical met. On commit 152087a, `make trip` then drew and
+extracted the core again and ran the trip bench at tt in 60 s; it was not timed again.
 
 | target | content |
 |---|---|
