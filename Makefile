@@ -61,11 +61,11 @@ dip-sweep: timer-netlist core-netlist
 
 # sg13_hv safe-operating record at ff_cold with the model's check on, outside CI
 soa: timer-netlist core-netlist
-	$(SIGNOFF) sim signoff/soa/sentry_soa.toml soa_startup soa_range_change --corner ff_cold --out build/soa -j 2
+	$(SIGNOFF) sim studies/soa.toml soa_startup soa_range_change --corner ff_cold --out build/soa -j 2
 
 # each block's shortest bench at the corner crossings, outside CI
 crossings: core-netlist
-	$(SIGNOFF) sim signoff/crossings/crossings.toml bgr_core loop trip startup vdda_held --samples 0 --out build/crossings
+	$(SIGNOFF) sim studies/crossings.toml bgr_core loop trip startup vdda_held --samples 0 --out build/crossings
 
 # the model's block runs, parameters and trips beside the transistors' at one corner
 model: corner-name core-netlist

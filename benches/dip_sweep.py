@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = "signoff/dip_sweep/dip_sweep.toml"
+CONFIG = "studies/dip_sweep.toml"
 RANGES = {"h": 0, "l": 1}
 DEFAULT_CASES = ["h:tt", "h:ss_hot", "h:ss_cold", "l:tt"]
 PRINTED = re.compile(r"(?m)^(\w+) = (\S+)$")
