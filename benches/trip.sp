@@ -105,7 +105,10 @@ foreach pass 1 2
     alterparam rl_hi = $&edge
     alterparam slow = 1e3
     alterparam hold = 15e-6
+    * reset reloads the circuit and clears optran; without it again here the second pass
+    * started from gmin stepping
     reset
+    optran 0 0 0 100n 60u 0
   end
   run
 
