@@ -98,10 +98,23 @@ def loop_gain(run):
     figure.savefig(DOC / "loop_gain.png", dpi=110)
 
 
+def supply_rejection(run):
+    figure, axes = plt.subplots(figsize=(7, 3.2))
+    for corner in CORNERS:
+        wave = table(run / "spec" / "psrr" / corner / "psrr.txt")
+        axes.semilogx(wave["frequency"], wave["rejection"], label=corner)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("vref rejection of VDDA (dB)")
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(DOC / "psrr.png", dpi=110)
+
+
 def trim_transfer(run):
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.2))
     for corner in CORNERS:
-        rows = [line.split() for line in (run / "spec" / "trim" / corner / "taps.txt").read_text().splitlines()]
+        rows = [line.split() for line in (run / "spec" / "trim_transfer" / corner / "taps.txt").read_text().splitlines()]
         codes = [int(row[0]) for row in rows]
         levels = [float(row[1]) for row in rows]
         untrimmed = levels[codes.index(0)]
@@ -126,12 +139,13 @@ def main():
     trips(run)
     power_up(run)
     loop_gain(run)
+    supply_rejection(run)
     trim_transfer(run)
 
     # the core's layout, through klayout's own python
     python = os.environ.get("PYTHON_EXE", "python3")
     subprocess.run([python, str(ROOT / "layout" / "plot_bgr_core.py")], check=True)
-    print("wrote doc/trip_temperature.png, doc/power_up.png, doc/loop_gain.png and doc/trim_transfer.png")
+    print("wrote doc/trip_temperature.png, doc/power_up.png, doc/loop_gain.png, doc/psrr.png and doc/trim_transfer.png")
 
 
 if __name__ == "__main__":

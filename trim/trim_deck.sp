@@ -61,7 +61,12 @@ xshifter vdda vaon 0 rail_ok brown sentry_level_shifter
 
 * operating point of the running path
 * the bias and the core also solve at zero current, so the guesses follow the run's
-* temperature, and the comparator starts with the rail good
+* temperature, and the comparator starts with the rail good. where Newton iteration and gmin
+* stepping from the guesses fail, the run starts from a power-up that the control block sets
+* (optran after each reset): every node at 0 V, the supplies ramped up in 10 us and 60 us more
+* to settle, which ngspice notes as 'Ramptime enabled'. source stepping is off. from the guesses
+* alone, mismatch sample 5 at ss_hot found no operating point at 125 C, and ngspice's own
+* fallback, 10 us from the failed state, stopped with 'timestep too small'.
 .include @ROOT@/benches/bgr_guess.sp
 .nodeset v(vbg)=1.04 v(xamp.n1)={vdd-vsgo} v(xamp.c1)={vcasc} v(vref)=0.6
 .ic v(rail_ok)={vdd}
@@ -77,6 +82,9 @@ set wr_vecnames
 * the coarse pass finds each falling crossing at 15 mV/us, where the comparator reads up to
 * 7 mV late. the fine pass sweeps a 14 mV window on the late side at 1 mV/us.
 * values that must outlive each run live in the const plot
+* every reset reloads the circuit and clears optran, so each run sets it again after its reset.
+* a sweep whose vref still moves by 0.1 % between 1 and 4.9 us, before the rail moves, gives no
+* trip, so a start that missed the running state cannot pass
 let fall_h = -1
 let fall_l = -1
 let vref_start = -1
@@ -109,14 +117,19 @@ foreach pass 1 2
   end
   alterparam tguess=27
   reset
+  optran 1 1 0 100n 70u 10u
   option temp=27
   run
   let found = -1
   let start = 0
+  let early = -1
+  let late = 9
   meas tran start when v(vrail)=1.19 fall=1
   meas tran found find v(vrail) when v(rail_ok)=1.65 fall=1 td=$&start
+  meas tran early find v(vref) at=1u
+  meas tran late find v(vref) at=4.9u
   let const.fall_h = found
-  if start = 0
+  if (start = 0) | (abs(late / early - 1) > 1e-3)
     let const.fall_h = -1
   end
 end
@@ -126,6 +139,7 @@ let const.untrimmed_h_v = fall_h
 alterparam mode=1
 alterparam tguess=27
 reset
+optran 1 1 0 100n 70u 10u
 option temp=27
 run
 let probe = -1
@@ -185,6 +199,7 @@ foreach pass 1 2
   end
   alterparam tguess=@CELSIUS@
   reset
+  optran 1 1 0 100n 70u 10u
   option temp=@CELSIUS@
   run
   let half = @SUPPLY@ / 2
@@ -192,13 +207,17 @@ foreach pass 1 2
   let found_l = -1
   let start_h = 0
   let start_l = 0
+  let early = -1
+  let late = 9
+  meas tran early find v(vref) at=1u
+  meas tran late find v(vref) at=4.9u
   meas tran start_h when v(vrail)=1.19 fall=1
   meas tran start_l when v(range_l)=$&half rise=1
   meas tran found_h find v(vrail) when v(rail_ok)=$&half fall=1 td=$&start_h
   meas tran found_l find v(vrail) when v(rail_ok)=$&half fall=1 td=$&start_l
   let const.fall_h = found_h
   let const.fall_l = found_l
-  if (start_h = 0) | (start_l = 0)
+  if (start_h = 0) | (start_l = 0) | (abs(late / early - 1) > 1e-3)
     let const.fall_h = -1
     let const.fall_l = -1
   end
@@ -217,6 +236,7 @@ alterparam b1=1
 alterparam b0=1
 alterparam tguess=@CELSIUS@
 reset
+optran 1 1 0 100n 70u 10u
 option temp=@CELSIUS@
 run
 * a measure that finds nothing leaves -1 A, which reads as 1e9 nA
@@ -241,6 +261,7 @@ alterparam b1=0
 alterparam b0=0
 alterparam tguess=27
 reset
+optran 1 1 0 100n 70u 10u
 option temp=27
 run
 let probe = -1
