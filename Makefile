@@ -53,7 +53,7 @@ trim-mc: core-netlist
 
 # VDD_AON return and dip with the timer on transistors at both cold corners, outside CI
 aon-corners: timer-netlist core-netlist
-	$(SIGNOFF) sim $(CONFIG) aon_drop --corner ss_cold,ff_cold --out build/aon_corners -j 2
+	$(SIGNOFF) sim $(CONFIG) aon_return aon_dip --corner ss_cold,ff_cold --out build/aon_corners -j 4
 
 # shortest rail dip that asserts, range H at tt, ss_hot and ss_cold and range L at tt, timer co-simulated, outside CI
 dip-sweep: timer-netlist core-netlist

@@ -42,8 +42,9 @@ end
 echo "vref_op_v = $&vref_op"
 
 * small-signal transfer of VDDA to vref from 0.1 Hz. the DC figure is the one at 0.1 Hz: the
-* slowest node of the path (the code supply's 10 us filter) is a million times faster, so it
-* equals the DC transfer to solver precision. ngspice's tf stopped with a crash on these models.
+* slowest node of the path, the code supply behind its filter of 14 us at tt and 20 us at
+* ss_cold, is over 100000 times faster, so it equals the DC transfer. ngspice's tf command
+* stopped with a crash on this circuit.
 ac dec 20 0.1 10meg
 let rejection = -db(v(vref))
 set wr_singlescale

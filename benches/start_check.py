@@ -4,8 +4,10 @@
 Runs after each run of a deck bench (the bench's post). ngspice falls back to a short transient
 operating point when Newton iteration from the bench's guesses, gmin stepping and source stepping
 have all failed; the run then starts from a guessed state, so its figures are not taken. A bench
-that sets the transient operating point itself (optran with the first three steps off) asks for
-a power-up of set length and checks its end state, and does not fail here.
+that sets the transient operating point itself asks for a power-up of set length and checks its
+end state, and does not fail here: with the first three steps off (optran 0 0 0 ...), or after
+failed stepping with a supply ramp, which resets every node to 0 V first and which ngspice notes
+as 'Ramptime enabled' on the line after 'Transient op started'.
 """
 import os
 import sys
@@ -13,6 +15,7 @@ from pathlib import Path
 
 STEPPING_FAILED = "stepping failed"
 TRANSIENT_OP = "Transient op started"
+SET_POWER_UP = "Ramptime enabled"
 
 
 def main():
@@ -23,11 +26,13 @@ def main():
     if not log.is_file():
         sys.exit(f"start check: no ngspice log at {log}")
     failed = False
-    for line in log.read_text(errors="replace").splitlines():
+    lines = log.read_text(errors="replace").splitlines()
+    for index, line in enumerate(lines):
         if STEPPING_FAILED in line:
             failed = True
         elif TRANSIENT_OP in line:
-            if failed:
+            ramped = index + 1 < len(lines) and SET_POWER_UP in lines[index + 1]
+            if failed and not ramped:
                 sys.exit("start check: the operating point was found only by ngspice's transient fallback, "
                          f"after its guesses, gmin and source stepping failed, so the run started from a "
                          f"guessed state; see {log}")

@@ -59,10 +59,10 @@ xcomparator vdda 0 pd vbp vbn vsense vref rail_ok sentry_comparator
 xshifter vdda vaon 0 rail_ok brown sentry_level_shifter
 
 * start of the running path
-* each pass starts from ngspice's transient operating point, set in the control block: 60 us
-* of power-up from 0 V on every node with the supply at its level, with the comparator
+* the first pass starts from ngspice's transient operating point, set in the control block:
+* 60 us of power-up from 0 V on every node with the supply at its level, with the comparator
 * starting from a good rail. from guesses, 1 of 30 mismatch samples at sf_hot found no
-* operating point.
+* operating point. the second pass's start is set before it.
 .ic v(rail_ok)={vdd}
 
 .tran 100n {tstop}
@@ -105,10 +105,13 @@ foreach pass 1 2
     alterparam rl_hi = $&edge
     alterparam slow = 1e3
     alterparam hold = 15e-6
-    * reset reloads the circuit and clears optran; without it again here the second pass
-    * started from gmin stepping
+    * reset reloads the circuit and clears optran. the second pass starts from Newton
+    * iteration with gmin stepping, which converges at the corners and samples run so far, and
+    * where it fails from a power-up set here: every node at 0 V, the supplies ramped in 10 us
+    * and 60 us more to settle, noted by ngspice as 'Ramptime enabled'. the first pass's power-up
+    * for every second pass made the 30 mismatch samples at tt take about twice as long.
     reset
-    optran 0 0 0 100n 60u 0
+    optran 1 1 0 100n 70u 10u
   end
   run
 

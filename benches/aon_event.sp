@@ -1,4 +1,7 @@
-onerail-sentry always-on supply dropping to 0 V for 2 us, then dipping to 0.5 V for 1 us, timer on transistors
+* VDD_AON dropping out or dipping after a first release, timer on transistors
+* the deck that includes this sets the event's parameters: VDD_AON leaves its level at t_event,
+* is at v_off from t_off to t_back and back at its level at t_up, and the run ends at t_end.
+* the event must release 64 + 2 clocks after unready falls.
 .include $ROOT/benches/monitor_includes.sp
 .include $ROOT/benches/timer_cells.sp
 .include sg13g2_stdcell.spice
@@ -6,11 +9,13 @@ onerail-sentry always-on supply dropping to 0 V for 2 us, then dipping to 0.5 V 
 .include $ROOT/benches/monitor_settled.sp
 
 * VDD_AON rises in 0.5 us from 0.1 us, so the timer starts cleared and releases near 7.5 us.
-* from 8 us it falls to 0 V in 1 us, stays off for 2 us and returns in 1 us, and from 20 us it
-* dips to 0.5 V in 0.3 us for 1 us and returns in 0.3 us, each after a whole release.
-Vaon aon_src 0 pwl(0 0 0.1u 0 0.6u {vdd_aon} 8u {vdd_aon} 9u 0 11u 0 12u {vdd_aon}
-+ 20u {vdd_aon} 20.3u 0.5 21.3u 0.5 21.6u {vdd_aon})
+* the source stays after the includes, where it was in the single bench that these replace:
+* placed before them, ngspice's transient operating point stopped with 'timestep too small'
+* at tt, though the circuit at time 0 is the same.
+Vaon aon_src 0 pwl(0 0 0.1u 0 0.6u {vdd_aon} {t_event} {vdd_aon} {t_off} {v_off} {t_back} {v_off}
++ {t_up} {vdd_aon})
 Vrail rail_src 0 1.2
+.csparam t_event={t_event} t_off={t_off} t_back={t_back} t_end={t_end}
 
 .control
 * the start is a power-up: ngspice's transient operating point, set here, runs 80 us from
@@ -18,7 +23,7 @@ Vrail rail_src 0 1.2
 * the running state's guesses did not converge at tt for every one of these benches, and a
 * ramp inside the transient costs about 300 s under the step limit of the clocked cells.
 optran 0 0 0 100n 80u 0
-tran 1n 30u 0 5n
+tran 1n $&t_end 0 5n
 let vdd_aon = 0
 let vdda_level = 0
 meas tran vdd_aon find v(aon_level) at=1n
@@ -26,8 +31,7 @@ meas tran vdda_level find v(vdda) at=1n
 let half = vdd_aon / 2
 let n = 64
 let t_rise = 0.1u
-let t_end = 30u
-let t_drop = 8u
+let t_drop = t_event
 
 * starting state
 * vref must start within 1 % of its settled value, with bgok and rail_ok high and ready low.
@@ -72,61 +76,47 @@ let first_cycles = (t_first - unready_first) / 100n
 let ok_first = (first_cycles ge n + 1) * (first_cycles le n + 3)
 let ok_first = ok_first * (first_held_max_v lt 0.2 * vdd_aon) * (first_released_min_v gt 0.8 * vdd_aon)
 
-* each event in its own window: reset held from 0.2 us after VDD_AON has left its level until
-* a clock before the release, 64 + 2 clocks after unready falls, then released. the last rising
-* edge in the window counts as the release, so an earlier one shows up in held_max_v.
+* the event: reset held from 0.2 us after VDD_AON has left its level until a clock before the
+* release, 64 + 2 clocks after unready falls, then released. the last rising edge up to the end
+* counts as the release, so an earlier one shows up in held_max_v.
 let brown_max = 9
 meas tran brown_max max v(xdut.brown) from=0 to=$&t_end
-compose event_off values 9u 20.3u
-compose event_back values 11u 21.3u
-compose event_end values 19.8u 30u
-compose event_pass values 0 0
-compose event_cycles values 0 0
-foreach index 0 1
-  let t_off = event_off[$index]
-  let t_return = event_back[$index]
-  let t_stop = event_end[$index]
-  let t_release = -1
-  let unready_return = -1
-  let held_max_v = 9
-  let released_min_v = 0
-  let ready_min = 0
-  let rst_return_max = 0
-  meas tran rst_return_max max v(rst_n) from=$&t_off to=$&t_stop
-  if rst_return_max gt half
-    meas tran t_release when v(rst_n)=$&half rise=last from=$&t_off to=$&t_stop
-  end
-  if t_release gt t_return
-    let unready_return_max = 0
-    let t_held = t_release - 100n
-    let unready_return_end = 9
-    meas tran unready_return_max max v(xdut.unready) from=$&t_return to=$&t_release
-    meas tran unready_return_end find v(xdut.unready) at=$&t_release
-    if (unready_return_max gt half) & (unready_return_end lt half)
-      meas tran unready_return when v(xdut.unready)=$&half fall=last from=$&t_return to=$&t_release
-    end
-    let t_hold_from = t_off + 0.2u
-    meas tran held_max_v max v(rst_n) from=$&t_hold_from to=$&t_held
-  end
-  if (t_release gt t_return) & (t_release lt t_stop - 0.3u)
-    let t_released = t_release + 50n
-    meas tran released_min_v min v(rst_n) from=$&t_released to=$&t_stop
-    meas tran ready_min min v(xdut.ready) from=$&t_release to=$&t_stop
-  end
-  let cycles = (t_release - unready_return) / 100n
-  let ok_event = (cycles ge n + 1) * (cycles le n + 3) * (brown_max lt 0.2 * vdd_aon)
-  let ok_event = ok_event * (held_max_v lt 0.2 * vdd_aon) * (released_min_v gt 0.8 * vdd_aon)
-  let ok_event = ok_event * (ready_min gt 0.9 * vdda_level)
-  let event_pass[$index] = start_ok * ok_first * ok_event
-  let event_cycles[$index] = cycles
+let t_return = t_back
+let t_stop = t_end
+let t_release = -1
+let unready_return = -1
+let held_max_v = 9
+let released_min_v = 0
+let ready_min = 0
+let rst_return_max = 0
+meas tran rst_return_max max v(rst_n) from=$&t_off to=$&t_stop
+if rst_return_max gt half
+  meas tran t_release when v(rst_n)=$&half rise=last from=$&t_off to=$&t_stop
 end
+if t_release gt t_return
+  let unready_return_max = 0
+  let t_held = t_release - 100n
+  let unready_return_end = 9
+  meas tran unready_return_max max v(xdut.unready) from=$&t_return to=$&t_release
+  meas tran unready_return_end find v(xdut.unready) at=$&t_release
+  if (unready_return_max gt half) & (unready_return_end lt half)
+    meas tran unready_return when v(xdut.unready)=$&half fall=last from=$&t_return to=$&t_release
+  end
+  let t_hold_from = t_off + 0.2u
+  meas tran held_max_v max v(rst_n) from=$&t_hold_from to=$&t_held
+end
+if (t_release gt t_return) & (t_release lt t_stop - 0.3u)
+  let t_released = t_release + 50n
+  meas tran released_min_v min v(rst_n) from=$&t_released to=$&t_stop
+  meas tran ready_min min v(xdut.ready) from=$&t_release to=$&t_stop
+end
+let cycles = (t_release - unready_return) / 100n
+let ok_event = (cycles ge n + 1) * (cycles le n + 3) * (brown_max lt 0.2 * vdd_aon)
+let ok_event = ok_event * (held_max_v lt 0.2 * vdd_aon) * (released_min_v gt 0.8 * vdd_aon)
+let ok_event = ok_event * (ready_min gt 0.9 * vdda_level)
+let pass = start_ok * ok_first * ok_event
 
-let return_pass = event_pass[0]
-let dip_pass = event_pass[1]
-let return_cycles = event_cycles[0]
-let dip_cycles = event_cycles[1]
 print vref_error_pct start_ok first_cycles first_held_max_v first_released_min_v
-print return_cycles dip_cycles brown_max
-print return_pass dip_pass
+print cycles brown_max
+print pass
 .endc
-.end
