@@ -174,6 +174,20 @@ from block runs at that corner.
      - %
      - schematic
      - trim bench; own limit 0.7
+   * - Range H falling trip, trimmed, 5 mismatch samples at tt and 5 at ss_hot
+     - 0.007
+     -
+     - 0.222
+     - %
+     - schematic
+     - trim bench, seeds 1 to 5; own limit 1.0, every sample
+   * - Range L falling trip, trimmed, the same samples
+     - 0.022
+     -
+     - 0.256
+     - %
+     - schematic
+     - trim bench, seeds 1 to 5; own limit 1.0, every sample
    * - Trim step
      - 0.246
      - 0.250
@@ -287,12 +301,12 @@ from block runs at that corner.
      - schematic
      - vdda_step bench; reset stays released
    * - Reference error, VDDA 3.6 to 2.7 V in 30 us and back
-     - 0.24
-     - 0.30
-     - 0.34
+     - 0.13
+     - 0.14
+     - 0.17
      - %
      - schematic
-     - own limit 1
+     - own limit 1; settled value 15 us or more after each rail or range change
    * - Reference error at each release, VDDA dips to 1.5 and 1.2 V for 20 us, 0.1 us returns
      - 0.01
      - 0.03
@@ -321,6 +335,34 @@ from block runs at that corner.
      - deg
      - schematic
      - limit 50; unity gain 39 to 84 kHz
+   * - vref rejection of VDDA, DC
+     - 73.1
+     - 85.8
+     - 137.9
+     - dB
+     - schematic
+     - psrr bench, ac at 0.1 Hz; own stretch goal 60
+   * - vref rejection of VDDA, 1 kHz
+     - 71.3
+     - 75.4
+     - 76.6
+     - dB
+     - schematic
+     - psrr bench
+   * - vref rejection of VDDA, 100 kHz
+     - 41.4
+     - 41.4
+     - 42.5
+     - dB
+     - schematic
+     - psrr bench
+   * - vref rejection of VDDA, 1 MHz
+     - 48.2
+     - 49.3
+     - 51.1
+     - dB
+     - schematic
+     - psrr bench
    * - VDDA current
      -
      - 11.3
@@ -330,7 +372,7 @@ from block runs at that corner.
      - tt only; limit 40
    * - Power-down current
      -
-     - 5.2
+     - 5.1
      -
      - nA
      - schematic
@@ -631,16 +673,17 @@ the bandgap powers up again when VDDA is good. In the model bench's ramp run (VD
 and back at 50 mV/us) ready returned 13.9 to 21.2 us after VDDA was good again, and the
 reset followed one whole count later.
 
-At the cold corners. `make aon-corners` ran the VDD_AON drop and dip (aon_drop: VDD_AON falls to
-0 V for 2 us and returns, then dips to 0.5 V for 1 us, each after a whole release) with the timer
+At the cold corners. `make aon-corners` ran the VDD_AON drop and dip (then one bench, aon_drop,
+now aon_return and aon_dip: VDD_AON falls to 0 V for 2 us and returns, then dips to 0.5 V for
+1 us, each after a whole release) with the timer
 on its sg13g2_stdcell transistors at ss_cold and ff_cold, on commit fbfef5a (schematic with the
 core extracted). Both events passed at both corners. rst_n stayed below 7 mV from 0.2 us after
 each event began until the release, which came 65.4 and 65.1 clocks after unready fell at
 ss_cold and 65.4 and 65.6 clocks at ff_cold. Both returns thus ended in a whole count, so the
 timer needs no clear of its own at these corners.
 
-Power-down. pd high opens both strings, stops the bias and holds reset asserted, and draws 5.2 nA
-at tt. After pd falls, the bias and the bandgap start again, ready returns after 18.2 to 26.6 us,
+Power-down. pd high opens both strings, stops the bias and holds reset asserted, and draws 5.1 nA
+at tt, taken once the start has settled (iq bench). After pd falls, the bias and the bandgap start again, ready returns after 18.2 to 26.6 us,
 and reset releases one count later with the reference settled. vbg is discharged in power-down,
 so the bandgap restarts from zero after a pd pulse (function bench, 3 us pulse, every corner).
 
@@ -659,7 +702,7 @@ to VDDA (trim bench, row trim_pin_current, at most 100 nA) and nothing in power-
 driven pin draws no other current.
 
 VDDA steps. The reference holds within 1 % of its settled value through a VDDA step from 2.7 to
-3.6 V in 1 us and back (0.67 to 0.91 %), and within 0.34 % through a droop from 3.6 to 2.7 V in
+3.6 V in 1 us and back (0.67 to 0.91 %), and within 0.17 % through a droop from 3.6 to 2.7 V in
 30 us and back, with the rail good and the reset released throughout (vdda_step and vdda_droop
 benches, every corner). The same step in 100 ns moves vref by 1.13 to 1.36 % for a few
 microseconds, and the reset stays released there too (vdda_step bench). A dip that stops the
@@ -669,6 +712,25 @@ the return. After a 20 us dip to 1.2 V that returns in 1 us the reset releases w
 20 us with 0.1 us returns leave vbg at most 1.056 V after the return, and the reset releases
 22.1 to 29.7 us after the return with vref within 0.054 % (vdda_fast_return bench, every
 corner).
+
+Supply rejection. The psrr bench takes the bias, the bandgap and the reference string at code
+00000 to the corner's operating point and gives vref's small-signal rejection of VDDA (every
+corner, final sign-off run, schematic with the core extracted): 73.1 to 137.9 dB at DC, 71.3 to
+76.6 dB at 1 kHz, 41.4 to 42.5 dB at 100 kHz and 48.2 to 51.1 dB at 1 MHz. The DC figure is the
+ac transfer at 0.1 Hz. At ss_hot and ss_cold it reads 128 and 138 dB because vref's dependence on
+VDDA nearly cancels at those operating points, so it is a point figure and not a margin; the
+lowest, 73.1 dB at ff_cold (3.6 V), is the one to design with, and every corner meets the own
+stretch goal of 60 dB. Above DC the rejection falls at 20 dB a decade from where a transfer that
+grows with frequency overtakes the DC one (a few hundred hertz at tt and ff_cold, a few hertz at
+the slow corners), is lowest near 100 kHz and rises again towards 1 MHz; from 1 kHz up the five
+corners lie within 6 dB of each other. The bandgap that the design follows states 103.7 dB (Design of a Bandgap
+Reference Voltage Source for D/A Converter Circuit); this design reaches that only at the slow
+corners.
+
+.. figure:: psrr.png
+
+   vref's rejection of VDDA against frequency at the five corners (psrr bench, bias, bandgap
+   and reference string, schematic with the core extracted, final sign-off run).
 
 Loading. vrail sees the rail string, about 1.2 MOhm, and 0.1 pF of tap wiring. The hysteresis
 tap switches carry no DC current, so a source resistance of a few ohms adds no trip error. For
@@ -821,7 +883,19 @@ the sigma of the trimmed trip. No trimmed sample is more than 1.0 % from nominal
 
 At ff_cold two samples (18 and 20) gave no trim figure. The operating point of one of their runs
 failed gmin and source stepping, ngspice fell back to its transient operating point, and the
-bench stopped the run, as it does for any such start.
+bench stopped the run, as it does for any such start. The trim deck now starts such a run from a
+power-up of its own (design notes, section "Trim over mismatch, bench repairs and supply
+rejection"). On commit ad71398 the trim bench ran over seeds 1 to 20 at ff_cold (`signoff sim
+signoff/sentry.toml trim --corner ff_cold --samples 20`, schematic with the core extracted): every
+sample gave its figures, 18 and 20 among them, and none needed the power-up, since with the
+circuit as it now is their guesses converged. The worst trimmed samples were 0.30 % (range H)
+and 0.43 % (range L), both sample 19, over untrimmed range H trips from 1.0605 to 1.0948 V.
+
+In CI the trim bench runs over seeds 1 to 5 at tt and at ss_hot, with own rows that hold every
+sample's trimmed error to 1.0 % (trim_mismatch_h and trim_mismatch_l, final sign-off run). The
+worst samples were 0.129 % (range H) and 0.196 % (range L) at tt, and 0.222 % and 0.256 % at
+ss_hot; the untrimmed range H trips of those samples spread from 1.0728 to 1.0836 V at tt and
+from 1.0783 to 1.0911 V at ss_hot, and the codes from -4 to 3.
 
 Start-up and trip over mismatch at sf_hot and ss_hot. `make startup-mc` ran the startup bench
 (VDDA 0 to 2.7 V in 10 us, rail at 1.2 V) with the kit's mismatch models on every device over
@@ -851,9 +925,6 @@ core's configuration gives zero DRC errors and an LVS match. The following are o
   co-simulated as its mapped gates.
 - Only the bandgap core is drawn. Every other block is simulated as its schematic with estimated
   wire loads, and the timer's layout exists only as the flow's routed database.
-- Rows H3 to H7 of the design review of the trim and the VDDA-step repairs (a trim row over
-  mismatch, and repairs of the droop, short-dip and supply-current benches and of the folder
-  of the outside-CI configurations) are not answered yet.
 - The sg13_hv devices go past their model cards' voltage limits at the top of the supply range
   (Application notes).
 - The bandgap start-up flag toggles with VDDA held between 1.4 and 1.8 V. The reset stays held

@@ -813,3 +813,73 @@ sign-off run that the README names.
        startup-mc ran beside that CI run at the lowest priority, so the run's wall time may
        read a little long; its CPU time is its own.
 
+
+
+Trim over mismatch, bench repairs and supply rejection
+------------------------------------------------------
+
+The figures of this section come from schematic runs with the bandgap core extracted, made with
+`signoff sim` on single benches while the work was done (rows H3 to H7 of the design review of
+the trim and the VDDA-step repairs); the final figures are those of the sign-off run that the
+README names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The trim search over seeds 1 to 5 at ss_hot stopped on sample 5: a run at 125 C found no
+       operating point from its guesses, gmin stepping and source stepping, and ngspice's own
+       transient fallback stopped with 'timestep too small' in an npn13G2 of the core.
+     - The temperature-aware guesses sit tens of mV from the working point for that draw, and
+       ngspice's fallback runs only 10 us from the failed state.
+     - After each reset the deck sets optran with Newton and gmin stepping on, source stepping
+       off, and a power-up of its own: every node at 0 V, the supplies ramped in 10 us and
+       60 us more to settle. ngspice notes it as 'Ramptime enabled', and the trim bench fails
+       any transient operating point without that note. Sample 5 took the power-up in 3 of its
+       7 runs and its trimmed errors are 0.007 % (H) and 0.076 % (L); a vref still moving by
+       0.1 % between 1 and 4.9 us of a sweep now gives no trip.
+   * - The power-up alone, for every run (optran 0 0 0 100n 60u 0, as in the trip bench), took
+       225 s a trim run at tt against 117 s from the guesses (three runs side by side), and
+       243 s with a 1 us power-up step.
+     - Each of the seven runs of a search paid for 60 us of power-up at 100 ns steps.
+     - Not kept: the guesses stay the first try, and the power-up is the start where they fail.
+   * - With Newton alone before the power-up (optran 1 0 0), every run took the power-up.
+     - The guesses converge only through ngspice's dynamic gmin stepping, in every run.
+     - Not kept: gmin stepping stays on (above).
+   * - optran given once before the trim runs was not in force in any of them, and in the trip
+       bench the second pass started from gmin stepping, not from its set power-up as its
+       comment said.
+     - reset reloads the circuit and clears the optran setting.
+     - optran is set again after every reset. In the trip bench's second pass the first pass's
+       power-up was tried and dropped (next entry); that pass keeps Newton iteration with gmin
+       stepping, which converged in every run so far, and takes the ramped power-up where it
+       fails. benches/start_check.py accepts a transient operating point after failed stepping
+       only when ngspice notes the ramp on the next line.
+   * - A clean-clone CI run with the trip bench's power-up in both passes, the trim rows over
+       mismatch and the other changes of this work took 45.7 minutes of wall time and 298
+       CPU-minutes on this machine (commit ad71398), where the landed commit f623c82 had taken
+       27.2 minutes in the project's CI.
+     - The sign-off starts runs in the order of the rows, the specification's first, so the
+       transistor-level timer benches start only after the trip bench's 35 runs. The second
+       power-up made each trip run about twice as long, and the runs with the timer on
+       transistors started 765 s into the spec check; aon_drop, the longest, then ran 21
+       minutes. This machine also ran single benches about twice as slowly as the one that
+       measured the earlier runs (function at tt: 114 s alone against 53 s in that CI run).
+     - The trip bench's second pass as in the entry above. aon_drop is split into aon_return and
+       aon_dip, two runs of 19.8 and 18 us that go side by side in place of one of 30 us. The
+       README gives the times of both commits on this machine.
+   * - The supply-current bench took its currents 50 us into the start with the code supply
+       59 mV below VDDA at tt; 30 us later it was still 45 mV low at ss_cold.
+     - The code inverters' supply is filtered by 5 MOhm and 2 pF, about 14 us at tt and 20 us
+       at ss_cold, so it is the slowest node of the start. Charging, it drew about 9 nA.
+     - The currents are taken from t0 + 80 us, after the bench has shown vbg steady and the
+       code supply and bgok's delay node within 10 mV of VDDA and moving by under 2 mV over
+       5 us; otherwise the run stops with an error. The running current at tt moved from
+       11.344 to 11.335 uA.
+   * - ngspice's tf command, for the supply rejection at DC, stopped with a crash.
+     - Not found; it happened on the first tf of the bias, bandgap and reference string.
+     - The DC figure is the ac transfer at 0.1 Hz, over 100000 times below the slowest node of
+       the path (the code supply's filter).

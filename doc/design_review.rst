@@ -350,8 +350,8 @@ Review of the trim and the VDDA-step repairs
 
 One reviewer read the trim, the amplifier changes for the VDDA steps and the new benches, and
 checked each finding with held-out runs of the whole monitor at tt and at corners that the
-project did not run. The rows below are those that this work answers; rows H3 to H7 follow with
-the next piece of work.
+project did not run. Rows H1, H2 and H8 were answered first, and rows H3 to H7 by the work
+that followed.
 
 .. list-table::
    :header-rows: 1
@@ -398,3 +398,46 @@ the next piece of work.
        their own runs.
      - benches/start_check.py on every deck bench; make mc CORNER=sf_hot (30 seeds), recorded
        in the README
+   * - H3
+     - The trim rows ran with nominal devices, where the untrimmed trip was already within
+       0.61 % of nominal, so a trim that moved nothing would have passed them.
+     - medium
+     - Own rows on the trim bench over 5 fixed mismatch seeds at tt and ss_hot, every sample's
+       trimmed range H and range L trip within 1.0 %. Where a trim run's guesses and gmin
+       stepping fail, as at ss_hot sample 5 at 125 C, the run starts from a power-up that the
+       deck sets (every node at 0 V, supplies ramped in 10 us, 60 us to settle). The tap
+       transfer is a bench of its own (trim_transfer), so the planted slip aimed at trim_dnl
+       does not rerun the search.
+     - trim bench, own rows trim_mismatch_h and trim_mismatch_l (seeds 1 to 5 at tt and
+       ss_hot)
+   * - H4
+     - vdda_droop took the settled vref of its second and third droops right after a rail step
+       and a range change, while the comparator's kick still moved vref.
+     - medium
+     - Every rail or range change comes at least 15 us before the 2 us window that gives the
+       following droop's settled vref (rail step at t0 + 71 us, second droop at t0 + 88 us;
+       rail drop and range change at t0 + 149 and 150.5 us, third droop at t0 + 168 us). The
+       worst reference error of the droops fell from 0.34 % (ff_cold) to 0.17 % (sf_hot).
+     - vdda_droop bench at every corner, rows vdda_droop and vdda_droop_reference
+   * - H5
+     - dips_short placed its second dip at 10 us, inside the whole count that a first dip which
+       asserts would start.
+     - low
+     - The second dip comes at 17 us, after that count, and the run ends at 26 us, as in
+       dips_long.
+     - dips_short bench at tt, rows dip_200ns and dip_350ns
+   * - H6
+     - Configurations that CI does not run sat in subfolders of signoff/.
+     - low
+     - They are in studies/ (crossings.toml, dip_sweep.toml, soa.toml), run by make crossings,
+       make dip-sweep and make soa; signoff/ holds only what CI runs.
+     - the Makefile targets; make test runs the configurations at the top of signoff/ only
+   * - H7
+     - iq took its currents without showing that the start had settled.
+     - low
+     - The currents are taken from t0 + 80 us, once vbg has moved by under 0.05 % and the code
+       supply and bgok's delay node sit within 10 mV of VDDA and moved by under 2 mV over the
+       5 us before; otherwise the run stops with an error. At t0 the code supply was still
+       59 mV low at tt, through its 10 us filter.
+     - iq bench, rows vdda_current and powerdown_current (tt, where the specification holds
+       them); the same bench with its settle checks ran at all five corners with signoff sim
