@@ -109,7 +109,7 @@ foreach pass 1 2
     * iteration with gmin stepping, which converges at the corners and samples run so far, and
     * where it fails from a power-up set here: every node at 0 V, the supplies ramped in 10 us
     * and 60 us more to settle, noted by ngspice as 'Ramptime enabled'. the first pass's power-up
-    * for every second pass made the 30 mismatch samples at tt take about twice as long.
+    * for every second pass made the bench's 35 runs of a CI run take 21 % longer.
     reset
     optran 1 1 0 100n 70u 10u
   end
