@@ -515,9 +515,9 @@ open pins give the untrimmed monitor.
      - 1.1200
 
 The tap columns are vref at each code against vref at code 00000, from operating points of the
-reference string alone (trim bench, final sign-off run). The trips at the end codes are the model
-bench's transistor sweep, and the one at 00000 is the trim bench's. The step is 0.250 % at tt and
-0.246 to 0.257 % at the other corners. Every step lies within 0.03 LSB of 0.25 % of the
+reference string alone (trim_transfer bench, final sign-off run). The trips at the end codes are
+the model bench's transistor sweep, and the one at 00000 is the trim bench's. The step is 0.250 %
+at tt and 0.246 to 0.257 % at the other corners. Every step lies within 0.03 LSB of 0.25 % of the
 untrimmed vref (row trim_dnl), so the transfer is monotonic.
 
 The code is set once in production test at 27 C and a VDDA of 3.3 V. Measure the range H falling
@@ -584,7 +584,7 @@ mismatch of the rail string's range L ratio. Over the samples the worst step of 
 .. figure:: trim_transfer.png
 
    Tap of each code against the untrimmed tap at the five corners, and the error of each step
-   (trim bench, reference string alone, final sign-off run).
+   (trim_transfer bench, reference string alone, final sign-off run).
 
 Timing
 ------
@@ -715,17 +715,17 @@ corner).
 
 Supply rejection. The psrr bench takes the bias, the bandgap and the reference string at code
 00000 to the corner's operating point and gives vref's small-signal rejection of VDDA (every
-corner, final sign-off run, schematic with the core extracted): 73.1 to 137.9 dB at DC, 71.3 to
-76.6 dB at 1 kHz, 41.4 to 42.5 dB at 100 kHz and 48.2 to 51.1 dB at 1 MHz. The DC figure is the
-ac transfer at 0.1 Hz. At ss_hot and ss_cold it reads 128 and 138 dB because vref's dependence on
-VDDA nearly cancels at those operating points, so it is a point figure and not a margin; the
-lowest, 73.1 dB at ff_cold (3.6 V), is the one to design with, and every corner meets the own
-stretch goal of 60 dB. Above DC the rejection falls at 20 dB a decade from where a transfer that
-grows with frequency overtakes the DC one (a few hundred hertz at tt and ff_cold, a few hertz at
-the slow corners), is lowest near 100 kHz and rises again towards 1 MHz; from 1 kHz up the five
-corners lie within 6 dB of each other. The bandgap that the design follows states 103.7 dB (Design of a Bandgap
-Reference Voltage Source for D/A Converter Circuit); this design reaches that only at the slow
-corners.
+corner, final sign-off run, schematic with the core extracted). It is 73.1 to 137.9 dB at DC,
+71.3 to 76.6 dB at 1 kHz, 41.4 to 42.5 dB at 100 kHz and 48.2 to 51.1 dB at 1 MHz. The DC figure
+is the ac transfer at 0.1 Hz. At ss_hot and ss_cold it reads 128 and 138 dB because vref's
+dependence on VDDA nearly cancels at those operating points, so it is a point figure and not a
+margin. The lowest, 73.1 dB at ff_cold (3.6 V), is the one to design with, and every corner
+meets the own stretch goal of 60 dB. Above DC the rejection falls at 20 dB a decade from where a
+transfer that grows with frequency overtakes the DC one, at a few hundred hertz at tt and
+ff_cold and at a few hertz at the slow corners. It is lowest near 100 kHz and rises again
+towards 1 MHz, and from 1 kHz up the five corners lie within 6 dB of each other. The bandgap
+that the design follows states 103.7 dB (Design of a Bandgap Reference Voltage Source for D/A
+Converter Circuit), which this design reaches at DC only at the slow corners.
 
 .. figure:: psrr.png
 

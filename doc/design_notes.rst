@@ -860,14 +860,13 @@ README names.
        only when ngspice notes the ramp on the next line.
    * - A clean-clone CI run with the trip bench's power-up in both passes, the trim rows over
        mismatch and the other changes of this work took 45.7 minutes of wall time and 298
-       CPU-minutes on this machine (commit ad71398), where the landed commit f623c82 had taken
-       27.2 minutes in the project's CI.
-     - The sign-off starts runs in the order of the rows, the specification's first, so the
-       transistor-level timer benches start only after the trip bench's 35 runs. The second
-       power-up made each trip run about twice as long, and the runs with the timer on
-       transistors started 765 s into the spec check; aon_drop, the longest, then ran 21
-       minutes. This machine also ran single benches about twice as slowly as the one that
-       measured the earlier runs (function at tt: 114 s alone against 53 s in that CI run).
+       CPU-minutes on this machine (commit ad71398). The landed commit f623c82 took 43.8
+       minutes and 275 CPU-minutes on the same machine, and 27.2 minutes in the project's CI.
+     - This machine runs the benches about 1.6 times as slowly as the project's CI. The sign-off
+       starts runs in the order of the rows, the specification's first, so the benches with the
+       timer on transistors start only after the trip bench's 35 runs, and the longest of them,
+       aon_drop, ran 1222 s (1276 s on f623c82). The trip bench's second power-up added 21 % to
+       its 35 runs (4240 s against 3493 s in all), and the trim samples 10 runs of about 115 s.
      - The trip bench's second pass as in the entry above. aon_drop is split into aon_return and
        aon_dip, two runs of 19.8 and 18 us that go side by side in place of one of 30 us. The
        README gives the times of both commits on this machine.

@@ -137,7 +137,9 @@ nominal, with the worst at 0.705 % on range H and 0.81 % on range L. `make mc SA
 failed on one seed until its deck took the sign-off options (commit 2739393). Over 30 seeds at
 ss_hot one untrimmed sample fell outside each 3 % window and every trimmed one stayed within
 0.6 %, and at ff_cold 2 of 30 trim runs stopped on an operating point that came from ngspice's
-transient fallback (commit 152087a, before the starts of this work). `make dip-sweep`, `make
+transient fallback (commit 152087a, before the starts of this work). On commit ad71398 the trim
+bench ran over seeds 1 to 20 at ff_cold and every sample gave its figures (worst trimmed 0.30 %
+on range H and 0.43 % on range L). `make dip-sweep`, `make
 aon-corners` and `make soa` ran on commit fbfef5a, before the circuit changes of the VDDA-dip and
 release work, and were not run again.
 
@@ -229,30 +231,33 @@ these benches set on purpose.
 
 | bench | simulated circuit | timer | wall time at tt |
 |---|---|---|---|
-| function | monitor from a VDDA ramp: release, brown-outs on both ranges, VDDA dip, pd | co-simulated | 53 s |
-| trip | analog path from bias to level shifter, from a 60 us transient operating point, rail swept on both ranges | none | 51 s |
-| step | monitor from a 2 us VDDA ramp, 100 ns rail steps on both ranges | co-simulated | 46 s |
-| startup | monitor, 10 us VDDA ramp at 2.7 V | co-simulated | 19 s |
-| loop | bias, amplifier, core and reference string, loop broken at the inputs | none | 5 s |
-| iq | monitor from a 2 us VDDA ramp, running and powered down | co-simulated | 69 s |
-| drift | analog path from bias to level shifter, over temperature | none | 71 s |
-| slow_ramp | monitor, VDDA ramps of 30 and 200 us | co-simulated | 77 s |
-| vdda_droop | monitor from a 2 us VDDA ramp, VDDA 3.6 to 2.7 V in 30 us and back, three cases | co-simulated | 62 s |
-| vdda_step | monitor from a 2 us VDDA ramp, VDDA 2.7 to 3.6 V and back in 1 us and in 100 ns | co-simulated | 42 s |
-| vdda_held | monitor, VDDA held at 1.0, 1.5 and 2.0 V, then a dip to 1.2 V | co-simulated | 30 s |
-| vdda_fast_return | monitor from a 2 us VDDA ramp, VDDA dips to 1.5 and 1.2 V for 20 us with 0.1 us returns | co-simulated | 74 s |
-| range_change | monitor from a 2 us VDDA ramp, range_l changed at 1.2 and 0.9 V, trim codes loaded at 1.2 V | co-simulated | 54 s |
-| aon_rise | monitor from an 80 us transient operating point, VDD_AON rising last | transistors | 250 s |
-| aon_drop | monitor from an 80 us transient operating point, VDD_AON dropping to 0 V and returning, then dipping to 0.5 V | transistors | 724 s |
-| dips_short | monitor from an 80 us transient operating point, range H rail dips of 0.2 and 0.35 us | transistors | 472 s |
-| dips_long | monitor from an 80 us transient operating point, range H rail dips of 0.5 and 1 us | transistors | 677 s |
-| model | bandgap, reference string, ready detector, rail string and comparator alone, the analog path's falling trips, and the model in Icarus | none | 165 s |
-| trim | analog path at 27 C and at the corner, with the trim pins driven high once, then the reference string alone at 32 codes | none | 72 s |
+| function | monitor from a VDDA ramp: release, brown-outs on both ranges, VDDA dip, pd | co-simulated | 84 s |
+| trip | analog path from bias to level shifter, rail swept on both ranges, first pass from a 60 us transient operating point | none | 73 s |
+| step | monitor from a 2 us VDDA ramp, 100 ns rail steps on both ranges | co-simulated | 79 s |
+| startup | monitor, 10 us VDDA ramp at 2.7 V | co-simulated | 29 s |
+| loop | bias, amplifier, core and reference string, loop broken at the inputs | none | 10 s |
+| iq | monitor from a 2 us VDDA ramp, running and powered down, currents from 80 us after t0 once the start has settled | co-simulated | 135 s |
+| drift | analog path from bias to level shifter, over temperature | none | 123 s |
+| psrr | bias, bandgap and reference string, ac from 0.1 Hz to 10 MHz | none | 6 s |
+| slow_ramp | monitor, VDDA ramps of 30 and 200 us | co-simulated | 125 s |
+| vdda_droop | monitor from a 2 us VDDA ramp, VDDA 3.6 to 2.7 V in 30 us and back, three cases, each 15 us or more after a rail or range change | co-simulated | 119 s |
+| vdda_step | monitor from a 2 us VDDA ramp, VDDA 2.7 to 3.6 V and back in 1 us and in 100 ns | co-simulated | 75 s |
+| vdda_held | monitor, VDDA held at 1.0, 1.5 and 2.0 V, then a dip to 1.2 V | co-simulated | 69 s |
+| vdda_fast_return | monitor from a 2 us VDDA ramp, VDDA dips to 1.5 and 1.2 V for 20 us with 0.1 us returns | co-simulated | 145 s |
+| range_change | monitor from a 2 us VDDA ramp, range_l changed at 1.2 and 0.9 V, trim codes loaded at 1.2 V | co-simulated | 71 s |
+| aon_rise | monitor from an 80 us transient operating point, VDD_AON rising last | transistors | 403 s |
+| aon_return | monitor from an 80 us transient operating point, VDD_AON dropping to 0 V and returning | transistors | 757 s |
+| aon_dip | monitor from an 80 us transient operating point, VDD_AON dipping to 0.5 V | transistors | 833 s |
+| dips_short | monitor from an 80 us transient operating point, range H rail dips of 0.2 and 0.35 us, the second after a whole count | transistors | 936 s |
+| dips_long | monitor from an 80 us transient operating point, range H rail dips of 0.5 and 1 us | transistors | 1070 s |
+| model | bandgap, reference string, ready detector, rail string and comparator alone, the analog path's falling trips, and the model in Icarus | none | 294 s |
+| trim | analog path at 27 C and at the corner, with the trim pins driven high once | none | 107 s |
+| trim_transfer | reference string alone at 32 codes | none | 8 s |
 | logic | model and timer RTL, and the mapped gates with the kit's cell models, in Icarus | RTL and gates | under 1 s |
-| flow | the timer through OpenROAD-flow-scripts, ihp-sg13g2, from the committed netlist | routed | 54 s |
+| flow | the timer through OpenROAD-flow-scripts, ihp-sg13g2, from the committed netlist | routed | 77 s |
 | bgr_core | extracted core with the amplifier inputs as load, branch balance | none | under 10 s |
 
-The wall times are those of single-thread runs in the CI run named under Results, with eight
-runs sharing eight cores. The model bench runs its ramp run beside its block runs, two ngspice
-processes at a time. In that run the monitor's spec check took 19.0 minutes and its planted
-faults 6.3 minutes.
+The wall times are those of single-thread runs in the clean-clone run of commit 52a3bee on the
+machine named under Results, with eight runs sharing eight cores. The model bench runs its ramp
+run beside its block runs, two ngspice processes at a time. In that run the monitor's spec check
+took 31.9 minutes and its planted faults 8.8 minutes.
