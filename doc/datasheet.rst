@@ -123,7 +123,7 @@ Electrical characteristics
 --------------------------
 
 Every figure in this table comes from the final sign-off run (`.ci/run` on a fresh clone of
-commit e57f1ff with an empty HOME, `signoff run` on signoff/sentry.toml and
+commit f7da31b with an empty HOME, `signoff run` on signoff/sentry.toml and
 signoff/sentry_bgr_core.toml, both SIGNOFF PASS) unless its note names another run. The model
 bench's block runs are part of that run. Min and max are taken over the five corners tt (3.3 V,
 27 C), sf_hot (slow NMOS and fast PMOS, 2.7 V, 125 C), ss_hot (2.7 V, 125 C), ss_cold (2.7 V,

@@ -868,8 +868,10 @@ README names.
        aon_drop, ran 1222 s (1276 s on f623c82). The trip bench's second power-up added 21 % to
        its 35 runs (4240 s against 3493 s in all), and the trim samples 10 runs of about 115 s.
      - The trip bench's second pass as in the entry above. aon_drop is split into aon_return and
-       aon_dip, two runs of 19.8 and 18 us that go side by side in place of one of 30 us. The
-       README gives the times of both commits on this machine.
+       aon_dip, two runs of 19.8 and 18 us that go side by side in place of one of 30 us, and
+       the rows of the benches with the timer on transistors are ordered longest first. On this
+       machine 52a3bee (without the new order) took 40.9 minutes and 267 CPU-minutes, and
+       f7da31b 40.4 minutes and 240 CPU-minutes, with the spec check at 31.9 and 28.0 minutes.
    * - The supply-current bench took its currents 50 us into the start with the code supply
        59 mV below VDDA at tt; 30 us later it was still 45 mV low at ss_cold.
      - The code inverters' supply is filtered by 5 MOhm and 2 pF, about 14 us at tt and 20 us

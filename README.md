@@ -71,10 +71,16 @@ bench that includes the core simulates its extracted netlist.
 
 ## Results
 
-The figures below come from `make test` run by `.ci/run` on a fresh clone of commit e57f1ff
+The figures below come from `make test` run by `.ci/run` on a fresh clone of commit f7da31b
 with an empty HOME (`signoff run` on signoff/sentry.toml, then on signoff/sentry_bgr_core.toml).
 Both configurations end with SIGNOFF PASS, and the five planted faults are caught. The whole run
-took 25.5 minutes of wall time and 148 CPU-minutes (user 8812 s plus system 58 s) on 8 cores. The rows run
+took 40.4 minutes of wall time and 240 CPU-minutes (user 14313 s plus system 92 s) on the 8 cores
+of this work's machine, where the spec check took 28.0 minutes and the planted faults 12.1. That
+machine runs single benches about twice as slowly as the one of the earlier runs. The commit
+before this work, f623c82, took 43.8 minutes and 275 CPU-minutes (user 16385 s plus system
+108 s) there, and 27.2 minutes in the project's CI. On the earlier machine e57f1ff, which differs
+from it only in documents and one repeated option line, took 25.5 minutes and 148 CPU-minutes.
+The rows run
 at five corners: tt, sf_hot (slow NMOS and fast PMOS, 2.7 V, 125 C), ss_hot, ss_cold and ff_cold.
 Every block is
 simulated as its schematic, with junction areas and estimated wire loads, except the bandgap
