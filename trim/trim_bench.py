@@ -6,7 +6,8 @@ its draw throughout.
 transfer: the 32-code transfer of the reference string alone.
 
 The transfer is a bench of its own, so that its rows and the planted slip aimed at them do not
-rerun the search, which takes about 80 s of the 90 s."""
+rerun the search, which takes more than nine tenths of the time (107 s against 8 s at tt in the
+clean-clone run of 52a3bee)."""
 
 import os
 import re
