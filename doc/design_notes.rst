@@ -880,6 +880,14 @@ README names.
        code supply and bgok's delay node within 10 mV of VDDA and moving by under 2 mV over
        5 us; otherwise the run stops with an error. The running current at tt moved from
        11.344 to 11.335 uA.
+   * - With the psrr bench's working-point check forced to fail, in a scratch configuration
+       that held only that bench and its stretch row, the sign-off printed the row as not
+       measured and judged nothing.
+     - A stretch row gates nothing, so a supply-rejection run that could not run passed by.
+     - Own row psrr_operating_point (vref at that bench's operating point within 3 % of
+       0.600 V), which fails when the bench gives no value. With signoff sim at the five
+       corners it reads 0.5977 to 0.6036 V (commit after cd143a1, schematic with the core
+       extracted); the clean-clone CI run was not repeated for it.
    * - ngspice's tf command, for the supply rejection at DC, stopped with a crash.
      - Not found; it happened on the first tf of the bias, bandgap and reference string.
      - The DC figure is the ac transfer at 0.1 Hz, over 100000 times below the slowest node of

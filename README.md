@@ -105,6 +105,7 @@ table and the runs made outside CI.
 | startup_bias, bias within 10 % | at most 20 us | 17.1 us | ss_hot, 2.7 V |
 | bandgap_phase_margin | at least 50 deg | 59.4 deg | ff_cold |
 | psrr_dc, vref rejection of VDDA at DC (stretch) | at least 60 dB | 73.1 dB | ff_cold |
+| psrr_operating_point, vref at that bench's operating point | 0.582 to 0.618 V | 0.5977, 0.6036 V | ff_cold, sf_hot (signoff sim, not in the CI run above) |
 | vdda_current | at most 40 uA | 11.3 uA | tt |
 | powerdown_current (stretch) | at most 50 nA | 5.1 nA | tt |
 | trip_h_drift (stretch) | at most 8 mV | 1.3 mV | tt |
