@@ -886,7 +886,7 @@ README names.
      - A stretch row gates nothing, so a supply-rejection run that could not run passed by.
      - Own row psrr_operating_point (vref at that bench's operating point within 3 % of
        0.600 V), which fails when the bench gives no value. With signoff sim at the five
-       corners it reads 0.5977 to 0.6036 V (commit after cd143a1, schematic with the core
+       corners it reads 0.5977 to 0.6036 V (commit 79dac86, schematic with the core
        extracted); the clean-clone CI run was not repeated for it.
    * - ngspice's tf command, for the supply rejection at DC, stopped with a crash.
      - Not found; it happened on the first tf of the bias, bandgap and reference string.
