@@ -4,6 +4,10 @@ onerail-sentry power-up bench
 .include sg13g2_stdcell.spice
 .include $ROOT/benches/monitor_harness.sp
 
+* with the default charge tolerance, the run stopped with 'timestep too small' in an npn13G2 of
+* the extracted core at an edge of bgok, at ss_cold and in mismatch samples
+.option chgtol=1e-16
+
 * VDDA 0 to {vdd} in 10 us with the rail already at 1.2 V
 Vdda vdda_src 0 pwl(0 0 10u {vdd})
 Vaon aon_src 0 {vdd_aon}
