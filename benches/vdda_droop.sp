@@ -18,8 +18,11 @@ Vaon aon_src 0 pwl(0 0 0.1u 0 0.6u {vdd_aon})
 * rail 1 % above the range H falling trip (1.080 V) through the first droop, then 2 % below it
 * from t0 + 71 us, then 2 % below the range L trip (0.810 V) from t0 + 149 us, then good from
 * t0 + 230 us
-Vrail rail_src 0 pwl(0 1.0908 {t0+71u} 1.0908 {t0+71.1u} 1.0584 {t0+149u} 1.0584 {t0+149.5u} 0.7938
-+ {t0+230u} 0.7938 {t0+230.1u} 0.9)
+* the rail powers up at 1.2 V and comes down at 25 us, once the comparator sits on its falling
+* tap. powered up at 1.0908 V, inside the hysteresis band, the comparator may keep its rising tap
+* and hold the reset, as it did at ff_cold.
+Vrail rail_src 0 pwl(0 1.2 25u 1.2 25.1u 1.0908 {t0+71u} 1.0908 {t0+71.1u} 1.0584 {t0+149u} 1.0584
++ {t0+149.5u} 0.7938 {t0+230u} 0.7938 {t0+230.1u} 0.9)
 
 * range L selected at t0 + 150.5 us at VDDA level, in 50 ns
 * the edge is a pwl, whose corners are breakpoints of the run. as a clamped function of time it
