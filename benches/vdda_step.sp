@@ -65,7 +65,7 @@ if released lt 1
   let error_pct = 99
 end
 
-* 100 ns steps, for the record
+* 100 ns steps: reference error for the record, and the reset released throughout
 let high_fast = 9
 let low_fast = -1
 let released_fast_min = -1
