@@ -11,10 +11,12 @@ Vrail rail_src 0 1.2
 
 .control
 * the start is a power-up: ngspice's transient operating point, set here, runs 80 us from
-* 0 V on every node with the supplies at their levels, and the transient starts from its end.
-* the running state's guesses did not converge at tt for every one of these benches, and a
-* ramp inside the transient costs about 300 s under the step limit of the clocked cells.
-optran 0 0 0 100n 80u 0
+* 0 V on every node with the supplies ramped to their levels in the first 10 us, and the
+* transient starts from its end. the running state's guesses did not converge at tt for every
+* one of these benches, a ramp inside the transient costs about 300 s under the step limit of
+* the clocked cells, and with the supplies at their levels from 0 V the power-up stopped with
+* 'timestep too small' in an npn13G2 of the core at tt and ff_cold.
+optran 0 0 0 100n 80u 10u
 tran 1n 10u 0 5n
 let vdd_aon = 0
 let vdda_level = 0

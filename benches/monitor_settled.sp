@@ -1,8 +1,8 @@
 * running analog part with VDDA and the rail up, for the benches with the timer on transistors
 * their control block sets ngspice's transient operating point (optran) as the start: 80 us of
-* power-up from 0 V on every node with the supplies at their levels. VDD_AON is at 0 V then, so
-* the timer's cells are unpowered, and the bench checks the state at t = 0 against its settled
-* values.
+* power-up from 0 V on every node, with the supplies at their levels (rail dips) or ramped to
+* them in 10 us (aon benches). VDD_AON is at 0 V then, so the timer's cells are unpowered, and
+* the bench checks the state at t = 0 against its settled values.
 .include $ROOT/benches/clock_aon.sp
 Vaon_level aon_level 0 {vdd_aon}
 
