@@ -29,8 +29,11 @@ The bandgap core sums both branch currents in R0, so VBG = VBE1 + VT ln(8) (R1 +
 vref (0.600 V at code 00000), and a five-level tree of sg13_hv switches picks one of its 32 trim
 taps. The rail string selects one of four zero-current taps with sg13_hv switches, by
 range and by the comparator's own output, which gives the hysteresis. The comparator has a PMOS
-input pair. The ready detector flags the reference ready when its tap vrdy, the bias current, the
-bandgap start-up, VDDA and VDD_AON are all good. Two inverting level shifters carry rail_ok and
+input pair. The beta-multiplier bias has its own start-up, which injects current while its
+bias-absent node is high: four bias-mirror sinks pull that node down against a pull-up of
+(VDDA - vsg) over rhigh, whose current falls from hot to cold and with slow passives as the bias
+current does. The ready detector flags the reference ready when its tap vrdy, the bias current,
+the bandgap start-up, VDDA and VDD_AON are all good. Two inverting level shifters carry rail_ok and
 ready into the VDD_AON domain as brown and unready.
 
 Pins
@@ -123,8 +126,9 @@ Electrical characteristics
 --------------------------
 
 Every figure in this table comes from the final sign-off run (`.ci/run` on a fresh clone of
-commit f7da31b with an empty HOME, `signoff run` on signoff/sentry.toml and
-signoff/sentry_bgr_core.toml, both SIGNOFF PASS) unless its note names another run. The model
+commit 6f689ba with an empty HOME, `signoff run` on signoff/sentry.toml,
+signoff/sentry_bgr_core.toml and signoff/sentry_crossing.toml, all SIGNOFF PASS) unless its note
+names another run. The model
 bench's block runs are part of that run. Min and max are taken over the five corners tt (3.3 V,
 27 C), sf_hot (slow NMOS and fast PMOS, 2.7 V, 125 C), ss_hot (2.7 V, 125 C), ss_cold (2.7 V,
 -40 C) and ff_cold (3.6 V, -40 C), with resistors, capacitors and bipolars at wcs for sf_hot and
@@ -175,16 +179,16 @@ from block runs at that corner.
      - schematic
      - trim bench; own limit 0.7
    * - Range H falling trip, trimmed, 5 mismatch samples at tt and 5 at ss_hot
-     - 0.007
+     - 0.000
      -
-     - 0.222
+     - 0.633
      - %
      - schematic
      - trim bench, seeds 1 to 5; own limit 1.0, every sample
    * - Range L falling trip, trimmed, the same samples
-     - 0.022
+     - 0.016
      -
-     - 0.256
+     - 0.555
      - %
      - schematic
      - trim bench, seeds 1 to 5; own limit 1.0, every sample
@@ -252,54 +256,76 @@ from block runs at that corner.
      - schematic
      - limit 2
    * - Reference within 1 %, VDDA 0 to 2.7 V in 10 us
-     - 22.4
-     - 23.3
-     - 32.9
+     - 23.0
+     - 23.5
+     - 31.6
      - us
      - schematic
      - limit 40
    * - Reset release, same ramp
-     - 32.2
-     - 34.6
-     - 42.5
+     - 32.9
+     - 34.3
+     - 45.2
      - us
      - schematic
      - limit 50, 64 cycles
    * - Release after the reference settles, same ramp
-     - 5.7
-     - 11.3
+     - 5.6
+     - 10.7
      - 15.7
      - us
      - schematic
      - limit 0; own limit 3
    * - Bias within 10 %, same ramp
-     - 13.7
-     - 15.2
-     - 17.1
+     - 14.6
+     - 15.5
+     - 18.1
      - us
      - schematic
      - limit 20
+   * - Bias start-up, sinks' current over the pull-up's, bias_off at 0.3 V
+     - 3.21
+     - 4.15
+     - 6.09
+     -
+     - schematic
+     - own limit 3
+   * - Reset release, VDDA 0 to 3.6 V in 10 us, ff, -40 C, wcs passives, 10 mismatch samples
+     - 40.6
+     -
+     - 49.0
+     - us
+     - schematic
+     - own limit 50, every sample; crossing configuration
+   * - Bias start-up ratio, the same crossing
+     -
+     - 3.93
+     -
+     -
+     - schematic
+     - own limit 3; crossing configuration
    * - Reference error at release, VDDA ramps of 30 and 200 us
      - 0.05
      - 0.05
-     - 0.22
+     - 0.21
      - %
      - schematic
      - own limit 1
    * - Reference error, VDDA 2.7 to 3.6 V in 1 us and back
-     - 0.67
-     - 0.82
+     - 0.66
+     - 0.81
      - 0.91
      - %
      - schematic
      - own limit 1; reset stays released
    * - Reference error, VDDA 2.7 to 3.6 V in 100 ns and back
-     - 1.13
+     - 1.24
      - 1.32
      - 1.36
      - %
      - schematic
-     - vdda_step bench; reset stays released
+     - vdda_step bench; reset stays released (own row, also at ff, 3.6 V, -40 C with wcs
+       passives)
    * - Reference error, VDDA 3.6 to 2.7 V in 30 us and back
      - 0.13
      - 0.14
@@ -365,14 +391,14 @@ from block runs at that corner.
      - psrr bench
    * - VDDA current
      -
-     - 11.3
+     - 11.2
      -
      - uA
      - schematic
      - tt only; limit 40
    * - Power-down current
      -
-     - 5.1
+     - 5.0
      -
      - nA
      - schematic
@@ -399,16 +425,16 @@ from block runs at that corner.
      - schematic
      - model bench block run
    * - Ready after VDDA becomes good, first power-up or return from 1.8 V
-     - 19.0
      - 19.1
-     - 26.0
+     - 19.1
+     - 28.2
      - us
      - schematic
      - model bench block run
    * - Ready after pd falls
-     - 18.2
-     - 19.7
-     - 26.6
+     - 19.2
+     - 21.0
+     - 29.2
      - us
      - schematic
      - model bench block run
@@ -666,7 +692,7 @@ start-up has handed over and VDD_AON is good, and the ready detector's open-drai
 rst_n low while VDD_AON is too low for the timer. The benches cover VDDA rising with the rail and
 VDD_AON present (startup, every corner), and VDD_AON rising last, dropping to 0 V and dipping to
 0.5 V (aon_rise, aon_return and aon_dip, tt). With VDDA ramped in 10 us to 2.7 V, reset releases
-32.2 to 42.5 us after the start of the ramp, at least 5.7 us after vref is within
+32.9 to 45.2 us after the start of the ramp, at least 5.6 us after vref is within
 1 % of its final value: the ready detector waits a settle delay, one bias leg charging 1.2 pF,
 after the reference flag and bgok. A VDDA sag below 2.01 to 2.13 V asserts reset and holds the bandgap's output device off, so
 the bandgap powers up again when VDDA is good. In the model bench's ramp run (VDDA down to 1.8 V
@@ -682,8 +708,8 @@ each event began until the release, which came 65.4 and 65.1 clocks after unread
 ss_cold and 65.4 and 65.6 clocks at ff_cold. Both returns thus ended in a whole count, so the
 timer needs no clear of its own at these corners.
 
-Power-down. pd high opens both strings, stops the bias and holds reset asserted, and draws 5.1 nA
-at tt, taken once the start has settled (iq bench). After pd falls, the bias and the bandgap start again, ready returns after 18.2 to 26.6 us,
+Power-down. pd high opens both strings, stops the bias and holds reset asserted, and draws 5.0 nA
+at tt, taken once the start has settled (iq bench). After pd falls, the bias and the bandgap start again, ready returns after 19.2 to 29.2 us,
 and reset releases one count later with the reference settled. vbg is discharged in power-down,
 so the bandgap restarts from zero after a pd pulse (function bench, 3 us pulse, every corner).
 
@@ -702,10 +728,14 @@ to VDDA (trim bench, row trim_pin_current, at most 100 nA) and nothing in power-
 driven pin draws no other current.
 
 VDDA steps. The reference holds within 1 % of its settled value through a VDDA step from 2.7 to
-3.6 V in 1 us and back (0.67 to 0.91 %), and within 0.17 % through a droop from 3.6 to 2.7 V in
+3.6 V in 1 us and back (0.66 to 0.91 %), and within 0.17 % through a droop from 3.6 to 2.7 V in
 30 us and back, with the rail good and the reset released throughout (vdda_step and vdda_droop
-benches, every corner). The same step in 100 ns moves vref by 1.13 to 1.36 % for a few
-microseconds, and the reset stays released there too (vdda_step bench). A dip that stops the
+benches, every corner). The same step in 100 ns moves vref by 1.24 to 1.36 % for a few
+microseconds, and the reset stays released there too (vdda_step bench, own row vdda_step_fast,
+every corner and at ff, 3.6 V, -40 C with wcs passives). The start-up pull-up's PMOS source sits
+one vsg above ground, so the steps move no charge onto the bias-absent node: in a probe deck
+that is not kept in the project, a 100 ns fall and rise took it from 15 to 43 mV at that
+crossing. A dip that stops the
 bias, or takes VDDA below its good level, asserts the reset and reruns the bandgap's power-up on
 the return. After a 20 us dip to 1.2 V that returns in 1 us the reset releases with vref within
 0.04 % of its settled value (vdda_held bench, every corner). Dips to 1.5 V and to 1.2 V for
@@ -893,9 +923,21 @@ and 0.43 % (range L), both sample 19, over untrimmed range H trips from 1.0605 t
 
 In CI the trim bench runs over seeds 1 to 5 at tt and at ss_hot, with own rows that hold every
 sample's trimmed error to 1.0 % (trim_mismatch_h and trim_mismatch_l, final sign-off run). The
-worst samples were 0.129 % (range H) and 0.196 % (range L) at tt, and 0.222 % and 0.256 % at
-ss_hot; the untrimmed range H trips of those samples spread from 1.0728 to 1.0836 V at tt and
-from 1.0783 to 1.0911 V at ss_hot, and the codes from -4 to 3.
+worst samples were 0.114 % (range H) and 0.310 % (range L) at tt, and 0.633 % and 0.555 % at
+ss_hot; the untrimmed range H trips of those samples spread from 1.0755 to 1.1084 V at tt and
+from 1.0808 to 1.1139 V at ss_hot, and the codes from -12 to 2. Sample 2 at ss_hot, the one above
+the 3 % window untrimmed, needed code -12 and kept the largest trimmed error. The samples are not
+those of earlier runs, since the bias start-up now has one device more and the draws follow the
+netlist's order.
+
+Start-up over mismatch with fast transistors and slow passives at -40 C and 3.6 V (ff, wcs
+resistors, capacitors and bipolars). In CI the crossing configuration runs the startup bench
+(VDDA 0 to 3.6 V in 10 us, rail at 1.2 V) over seeds 1 to 10, and every sample released the reset
+by 49.0 us (row crossing_startup_release, final sign-off run). Over seeds 1 to 30 (`signoff sim
+signoff/sentry_crossing.toml startup --samples 30` on commit 6f689ba, schematic with the core
+extracted) every sample released, at 38.2 to 49.5 us, 13.2 to 21.3 us after vref was within
+1 %; the bias was within 10 % after 13.6 to 20.3 us. The latest release, sample 27, is 0.5 us
+inside the 50 us limit (Not met or not done).
 
 Start-up and trip over mismatch at sf_hot and ss_hot. `make startup-mc` ran the startup bench
 (VDDA 0 to 2.7 V in 10 us, rail at 1.2 V) with the kit's mismatch models on every device over
@@ -931,7 +973,14 @@ core's configuration gives zero DRC errors and an LVS match. The following are o
   there, because the VDDA-good term is low.
 - Untrimmed, 1 of 30 mismatch samples at ss_hot falls outside each 3 % window (Mismatch). The
   specification's rows hold the nominal trip at every corner and the sigma at tt, and both are
-  met. Trimmed, every sample of that run is within 0.6 %.
+  met. Trimmed, every sample of that run is within 0.6 %. In the final sign-off run, sample 2 of
+  the trim bench at ss_hot is above the range H window untrimmed (1.1139 V) and within 0.64 %
+  trimmed.
+- With fast transistors and slow passives at -40 C and 3.6 V, the latest of 30 mismatch samples
+  releases the reset 49.5 us after the start of a 10 us ramp, 0.5 us inside the 50 us limit (49.0
+  us over the ten samples of CI). There the bgok and settle delays, each one bias leg into 1.2 pF
+  towards thresholds near half of VDDA, are longest, and they grow as a sample's bias current
+  falls (163 nA against 205 nA nominal in the latest of the ten).
 - Under mismatch at ff_cold, 2 of 30 trim runs stopped because one of their operating points
   came only from ngspice's transient fallback (Mismatch). Their trimmed figures are missing.
 - The noise of the reference was not simulated.

@@ -892,3 +892,115 @@ README names.
      - Not found; it happened on the first tf of the bias, bandgap and reference string.
      - The DC figure is the ac transfer at 0.1 Hz, over 100000 times below the slowest node of
        the path (the code supply's filter).
+
+
+Bias-present decision at the corner crossings
+---------------------------------------------
+
+The figures of this section come from schematic runs with the bandgap core extracted, made with
+`signoff sim` and `signoff run signoff/sentry_crossing.toml` while the work was done, and from
+DC decks of the bias block alone (nominal and with the kit's mismatch models, 40 seeds) that are
+not kept in the project. The final figures are those of the sign-off run that the README names.
+The crossing is ff, 3.6 V, -40 C with wcs resistors, capacitors and bipolars. The behavioural
+model has no bias start-up, so its code is unchanged; its block runs give the ready times that
+moved (datasheet).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - At the crossing, samples 2, 4, 6 and 7 of ten fixed mismatch seeds never released the
+       reset: bias_off stayed high with the bias running, bpok stayed empty and the bandgap
+       stayed off. With nominal devices there, a VDDA fall from 3.6 to 2.7 V in 100 ns lifted
+       bias_off to 1.44 V, emptied bpok, took vref 41.3 % low and asserted the reset.
+     - bias_off weighed a PMOS pull-up with its gate on vss against four bias-mirror sinks. The
+       pull-up is strongest with fast PMOS at -40 C and 3.6 V (0.66 uA) and the bias current
+       lowest with wcs passives, so with the sinks at 0.3 V they outran it 1.10 times at the
+       crossing, 1.49 at ff_cold and 2.36 at tt, within the mismatch of the sinks and the bias.
+       On the 100 ns fall the pull-up's 45 um2 channel gave up its charge into bias_off.
+     - The pull-up is 7.4 MOhm of rhigh from the pd switch into a PMOS with its gate on vss,
+       so it carries (VDDA - vsg) / R and falls from hot to cold and with slow passives as the
+       bias current does. The ratio is 3.1 to 6.1 over the five corners and 15 crossings, and
+       over 40 mismatch samples 3.22 +- 0.39 (lowest 2.61) at ff_cold and 3.94 +- 0.53 (lowest
+       3.12) at the crossing. The PMOS source sits one vsg above vss, so a VDDA step moves no
+       channel charge: the 100 ns steps lift bias_off from 15 to 43 mV. New bench bias_margin
+       and rows bias_start_margin and crossing_bias_start_margin hold the ratio to 3.
+   * - Tried: 10 MOhm of rhigh straight onto bias_off against eight sinks.
+     - The resistor's drop grows with the bias current, so bias_off, and with it the drive of
+       the start-up device, fell as soon as current flowed. At ss_cold the bias was within 10 %
+       at 24.1 us and the reset released at 50.6 us.
+     - Not kept.
+   * - Tried: a bias-mirror leg into rhigh as the decision, read by a NOR with pd that drove
+       the start-up device at full VDDA.
+     - The bias started 4 to 5 us into the ramp and overshot to 3 to 4.3 times its final
+       current, and the amplifier then ran while VDDA still rose: vbg peaked at 1.5 to 2.3 V
+       at tt and the crossing, against 1.37 V with the old start-up.
+     - Not kept.
+   * - Tried: the old pull-up with twelve more sinks switched in by an inverter on bias_off.
+     - The inverter, near half of VDDA, flipped during the ramp at sf_hot with 20 nA of bias and
+       cut the start-up (bias within 10 % 1.5 us later). At 3.6 V and -40 C its threshold, 1.30
+       to 1.38 V, lies where a start held by a weak ratio parks bias_off (1.2 to 1.5 V).
+     - Not kept.
+   * - Tried: the pull-up as a mirror of a resistor reference, first a PMOS diode over rhigh,
+       then rhigh from VDDA into an NMOS diode mirrored twice.
+     - The first let the resistor's capacitance on the diode node drive the mirror on a 100 ns
+       VDDA rise: bias_off reached 1.71 V at the crossing and the reset asserted. The second
+       held both steps, but the loop, psrr and model benches and the temperature sweep no
+       longer found their operating points from their guesses at some corners, with or without
+       guesses for the new nodes.
+     - Not kept.
+   * - Tried: three fixed sinks and three switched in by an inverter once bias_off falls, on the
+       kept pull-up, for an earlier hand-over.
+     - The latest release at the crossing came 1.8 us earlier (47.2 us), but the loop bench at
+       tt and ss_hot and the temperature sweep found no operating point from their guesses. A
+       second rhigh path that added to the pull-up until the inverter flipped made the 100 ns
+       steps assert the reset at the crossing (not traced further).
+     - Not kept.
+   * - The startup bench stopped with 'timestep too small' in an npn13G2 of the core at an edge
+       of bgok, in 2 of 10 samples at the crossing with the kept pull-up and at ss_cold with an
+       earlier attempt.
+     - The default charge tolerance, as in the other whole-monitor ramp starts.
+     - The startup bench sets chgtol to 1e-16 C. A run takes about 50 s in place of 25 s.
+   * - With the kept pull-up, vdda_droop at ff_cold was not released by t0.
+     - The bench powered up with the rail at 1.0908 V, inside the hysteresis band. vref
+       overshot to 0.606 V at 16 us during the bandgap's start-up, up to the falling tap's
+       0.606 V, so the comparator took its rising tap and held the reset, which is allowed
+       there.
+     - The rail powers up at 1.2 V and comes down at 25 us, 33 us before the first settled-vref
+       window.
+   * - bgr_temp, a datasheet bench with no row, found its -40 C operating point only through
+       ngspice's transient fallback at ss_cold and ss_hot.
+     - It had guesses for vbg and the core alone.
+     - It places the amplifier and core at top level and takes the shared temperature-aware
+       guesses, as psrr does. Its figures did not move.
+   * - The clean-clone CI run of d94c7bc stopped aon_rise, aon_return and aon_dip at their first
+       point.
+     - Their transient operating point, 80 us from 0 V on every node with the supplies at their
+       levels, failed with 'timestep too small' in an npn13G2 of the core (reproduced at tt and
+       ff_cold with a 0.2 us run). The rail-dip benches, which start the same way, passed.
+     - The aon benches ramp the supplies in the first 10 us of that power-up (optran 0 0 0 100n
+       80u 10u). It finished at all five corners, and the three benches passed at tt.
+   * - The hand-over now comes at a lower share of the bias current where the ratio is highest.
+     - At 2.7 V the reset releases at 45.2 us at ss_cold against 42.5 us before, and the bias is
+       within 10 % at 18.1 us against 15.1 us; at sf_hot and ss_hot both come earlier (37.3
+       and 36.1 us against 38.6 and 37.3 us).
+     - Kept, inside the 50 us and 20 us limits.
+   * - At the crossing the ten samples release at 40.6 to 49.0 us, 14.5 to 21.0 us after vref
+       is within 1 %, and seeds 1 to 30 at 38.2 to 49.5 us (signoff sim on 6f689ba).
+     - The bgok and settle delays each charge 1.2 pF from one bias leg to thresholds near half
+       of 3.6 V, so they are longest where the bias current is low at the high supply. The
+       latest sample has a bias current of 163 nA, against 205 nA nominal.
+     - Not changed: this work leaves the ready detector as it was.
+   * - CI time. The clean-clone run of 6f689ba took 36.8 minutes of wall time and 231 CPU-minutes
+       on this work's machine (spec check 25.0 minutes, planted faults 9.7, crossing
+       configuration 1.9), over the aim of 30 minutes and 200 CPU-minutes. The run of d94c7bc,
+       whose aon benches stopped at once and which ended after the monitor's configuration,
+       took 36.4 minutes and 222 CPU-minutes. The landing
+       before this work (f7da31b) is recorded at 40.4 minutes and 240 CPU-minutes on the
+       machine of that work; it was not rerun here.
+     - This work adds the crossing configuration (ten startup runs of 42 to 53 s, a vdda_step
+       run of 66 s) and the charge tolerance of the startup bench (34 s a run at tt).
+     - Not reduced by this work.

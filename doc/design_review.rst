@@ -441,3 +441,26 @@ that followed.
        59 mV low at tt, through its 10 us filter.
      - iq bench, rows vdda_current and powerdown_current (tt, where the specification holds
        them); the same bench with its settle checks ran at all five corners with signoff sim
+
+Review of the release-order and trim-mismatch repairs
+-----------------------------------------------------
+
+One reviewer read the readiness chain after the settle delay, bias_off and the VDDA-good NAND
+were added, and ran each finding on a copy of the project at tt and at the crossings it names.
+Row J1 was answered first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - J1
+     - ff, 3.6 V, -40 C, wcs passives: 4 of 10 mismatch samples never started; a 100 ns VDDA
+       fall asserted the reset.
+     - high
+     - Start-up pull-up of (VDDA - vsg) over rhigh, which the sinks outrun 3.1 times or more.
+     - rows bias_start_margin and vdda_step_fast; signoff/sentry_crossing.toml

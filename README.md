@@ -47,6 +47,13 @@ vref. The ready detector holds rst_n low through two VDDA-driven open-drain pull
 monitor is not ready or VDD_AON is below its threshold, so the timer's flops cannot release the
 reset while VDD_AON is too low to clear them.
 
+The beta-multiplier bias has its own start-up. Its bias-absent node (bias_off) weighs a pull-up
+of (VDDA - vsg) over 7.4 MOhm of rhigh against four bias-mirror sinks. The pull-up's current
+falls from hot to cold and with slow passives as the bias current does, so the sinks outrun it
+at least 3.2 times at every corner and 3.9 times with fast transistors and slow passives at
+-40 C and 3.6 V, and its PMOS source sits one vsg above ground, so a VDDA step moves no channel
+charge onto the node.
+
 The bandgap core is drawn in Magic by `layout/draw_bgr_core.py` from the kit's npn13G2 cell and
 rppd units (R0 : R1 : R2 : R3 = 15 : 30 : 30 : 8 units of 1 by 13 um, one shorted dummy at each end,
 Q1 at the centre of a 9 by 8 array). Its schematic is generated from the same unit file, and every
@@ -71,17 +78,17 @@ bench that includes the core simulates its extracted netlist.
 
 ## Results
 
-The figures below come from `make test` run by `.ci/run` on a fresh clone of commit f7da31b
-with an empty HOME (`signoff run` on signoff/sentry.toml, then on signoff/sentry_bgr_core.toml).
-Both configurations end with SIGNOFF PASS, and the five planted faults are caught. The whole run
-took 40.4 minutes of wall time and 240 CPU-minutes (user 14313 s plus system 92 s) on the 8 cores
-of this work's machine, where the spec check took 28.0 minutes and the planted faults 12.1. That
-machine runs single benches about twice as slowly as the one of the earlier runs. The commit
-before this work, f623c82, took 43.8 minutes and 275 CPU-minutes (user 16385 s plus system
-108 s) there, and 27.2 minutes in the project's CI. On the earlier machine e57f1ff, which differs
-from it only in documents and one repeated option line, took 25.5 minutes and 148 CPU-minutes.
-The rows run
+The figures below come from `make test` run by `.ci/run` on a fresh clone of commit 6f689ba
+with an empty HOME (`signoff run` on signoff/sentry.toml, signoff/sentry_bgr_core.toml and
+signoff/sentry_crossing.toml, in that order). All three configurations end with SIGNOFF PASS,
+and the five planted faults are caught. The whole run took 36.8 minutes of wall time and
+231 CPU-minutes (user 13777 s plus system 88 s) on the 8 cores of this work's machine, where the
+monitor's spec check took 25.0 minutes, its planted faults 9.7 and the crossing configuration
+1.9. That is over CI's aim of 30 minutes and 200 CPU-minutes; the design notes compare the
+runs of this machine. The rows run
 at five corners: tt, sf_hot (slow NMOS and fast PMOS, 2.7 V, 125 C), ss_hot, ss_cold and ff_cold.
+The crossing configuration runs its rows at ff, 3.6 V, -40 C with wcs resistors, capacitors and
+bipolars, where fast transistors meet slow passives at the cold end and the high supply.
 Every block is
 simulated as its schematic, with junction areas and estimated wire loads, except the bandgap
 core, which is its extracted layout in every bench that contains it. The sign-off command prints the monitor's rows as "met on the schematic" because
@@ -98,24 +105,28 @@ table and the runs made outside CI.
 | hyst_h, hyst_l | 10 to 40 mV | 26.1 to 27.2, 21.0 to 21.9 mV | every corner |
 | trip_h_sigma, 30 samples | at most 16.2 mV | 8.8 mV | tt |
 | delay_h, delay_l | at most 2 us | 0.56, 0.50 us | ss_cold |
-| startup_reference, vref within 1 % | at most 40 us | 32.9 us | sf_hot, 2.7 V |
-| startup_release | at most 50 us | 42.5 us | ss_cold, 2.7 V |
-| startup_order, release after vref settles | at least 0 us | 5.7 us | sf_hot, 2.7 V |
-| startup_settled_release, the same | at least 3 us | 5.7 us | sf_hot, 2.7 V |
-| startup_bias, bias within 10 % | at most 20 us | 17.1 us | ss_hot, 2.7 V |
+| startup_reference, vref within 1 % | at most 40 us | 31.6 us | sf_hot, 2.7 V |
+| startup_release | at most 50 us | 45.2 us | ss_cold, 2.7 V |
+| startup_order, release after vref settles | at least 0 us | 5.6 us | sf_hot, 2.7 V |
+| startup_settled_release, the same | at least 3 us | 5.6 us | sf_hot, 2.7 V |
+| startup_bias, bias within 10 % | at most 20 us | 18.1 us | ss_cold, 2.7 V |
+| bias_start_margin, start-up sinks over pull-up | at least 3 | 3.21 | ff_cold |
+| crossing_startup_release, VDDA to 3.6 V in 10 us, 10 mismatch samples | at most 50 us, every sample | 49.0 us | crossing, sample 4 |
+| crossing_bias_start_margin | at least 3 | 3.93 | crossing |
 | bandgap_phase_margin | at least 50 deg | 59.4 deg | ff_cold |
 | psrr_dc, vref rejection of VDDA at DC (stretch) | at least 60 dB | 73.1 dB | ff_cold |
-| psrr_operating_point, vref at that bench's operating point | 0.582 to 0.618 V | 0.5977, 0.6036 V | ff_cold, sf_hot (signoff sim, not in the CI run above) |
-| vdda_current | at most 40 uA | 11.3 uA | tt |
-| powerdown_current (stretch) | at most 50 nA | 5.1 nA | tt |
+| psrr_operating_point, vref at that bench's operating point | 0.582 to 0.618 V | 0.5977, 0.6036 V | ff_cold, sf_hot |
+| vdda_current | at most 40 uA | 11.2 uA | tt |
+| powerdown_current (stretch) | at most 50 nA | 5.0 nA | tt |
 | trip_h_drift (stretch) | at most 8 mV | 1.3 mV | tt |
 | trim_error_h, trim_error_l, trimmed | at most 0.7 % | 0.18, 0.16 % | ss_cold |
-| trim_mismatch_h, trim_mismatch_l, trimmed, seeds 1 to 5 | at most 1.0 %, every sample | 0.22, 0.26 % | ss_hot sample 1 |
+| trim_mismatch_h, trim_mismatch_l, trimmed, seeds 1 to 5 | at most 1.0 %, every sample | 0.63, 0.55 % | ss_hot sample 2 |
 | trim_dnl | at most 0.5 LSB | 0.029 LSB | ff_cold |
 | trim_pin_current, pin driven high | at most 100 nA | 34.4 nA | ss_hot |
 | vdda_step, vref error, 1 us steps | at most 1 % | 0.91 % | ff_cold |
+| vdda_step_fast, crossing_vdda_step, 100 ns steps | reset released | released | every corner, crossing |
 | vdda_droop_reference, vref error | at most 1 % | 0.17 % | sf_hot |
-| slow_ramp, vref error at release | at most 1 % | 0.22 % | sf_hot |
+| slow_ramp, vref error at release | at most 1 % | 0.21 % | sf_hot |
 | fast_return_reference, vref error at each release after 0.1 us VDDA returns | at most 1 % | 0.054 % | ss_hot |
 | fast_return_peak, vbg after those returns | at most 1.5 V | 1.056 V | ff_cold |
 | model_trip_h, model_trip_l, model_trim | at most 5 mV | 0.05, 0.14, 0.08 mV | model |
@@ -133,7 +144,10 @@ and its layout measures 14774 um2. The planted faults are a wrong tap length in 
 release compare one count short (fails the logic bench), two swapped bits in the trim tree's
 generator (fails trim_dnl) and one Q1 base left open in the layout script (fails LVS).
 
-Runs outside CI are recorded in the datasheet, failures too. The main ones: `make mc
+Runs outside CI are recorded in the datasheet, failures too. The main ones: the startup bench
+over seeds 1 to 30 at the crossing configuration's corner (`signoff sim
+signoff/sentry_crossing.toml startup --samples 30`, commit 6f689ba) released every sample, at
+38.2 to 49.5 us, 0.5 us inside the limit at the latest. `make mc
 CORNER=sf_hot` (30 seeds, commit aa59087) gave a trip for every sample, with a range H sigma of
 11.1 mV and no sample outside either 3 % window. `make startup-mc` (seeds 1 to 30 at sf_hot and at ss_hot, commit e57f1ff) ran every sample:
 the reset released 5.0 to 6.2 us after vref was within 1 % at sf_hot and 8.4 to 9.6 us at
@@ -218,19 +232,20 @@ timer as sg13g2_stdcell transistors with an analog clock through 50 ohm and a st
 5 ns, over 10 to 30 us. Every bench that includes the bandgap core simulates its extracted
 netlist. The spice options add gmin of 1e-11 S and 10 fF on every node, without which
 whole-monitor runs could stop with 'timestep too small' after a NaN at a clock or ready edge.
-The ramp starts, the slow ramps and the fast VDDA returns set a charge tolerance of 1e-16 C,
-without which those runs stopped in an npn13G2 of the core at fast VDDA edges.
+The ramp starts, the startup bench, the slow ramps and the fast VDDA returns set a charge
+tolerance of 1e-16 C, without which those runs stopped in an npn13G2 of the core at fast VDDA
+edges or at an edge of bgok.
 
 No bench starts from guesses of the running state where they fail to converge (the design notes
 give the cases). The whole-monitor benches that do not test start-up ramp VDDA from 0 V in 2 us
 and place their events from 50 us on, after checking that the reset is released and vref is
 steady. The aon and dip benches, and the trip bench's first pass, start from a power-up that
-they set themselves: ngspice's transient operating point, 80 or 60 us from 0 V on every node,
-whose end state they check. The trip bench's second pass and the trim search start from Newton
+they set themselves: ngspice's transient operating point, 80 or 60 us from 0 V on every node
+(in the aon benches with the supplies ramped in its first 10 us), whose end state they check. The trip bench's second pass and the trim search start from Newton
 iteration with gmin stepping, from temperature-aware guesses in the trim search, and where that
 fails from a power-up that they set: every node at 0 V, the supplies ramped in 10 us and 60 us
-more to settle. The loop, drift, temperature and supply-rejection benches start from
-temperature-aware guesses. After every deck bench's run, benches/start_check.py fails the run,
+more to settle. The loop, drift, temperature, supply-rejection and bias-margin benches
+start from temperature-aware guesses or, for the bias alone, from Newton iteration. After every deck bench's run, benches/start_check.py fails the run,
 with a message, when ngspice fell back to its own transient operating point because the
 guesses, gmin and source stepping failed; the trim bench makes the same check in its runs.
 The sign-off log notes, for the trip, aon and dip benches, that an operating point converged
@@ -239,33 +254,34 @@ these benches set on purpose.
 
 | bench | simulated circuit | timer | wall time at tt |
 |---|---|---|---|
-| function | monitor from a VDDA ramp: release, brown-outs on both ranges, VDDA dip, pd | co-simulated | 84 s |
-| trip | analog path from bias to level shifter, rail swept on both ranges, first pass from a 60 us transient operating point | none | 73 s |
-| step | monitor from a 2 us VDDA ramp, 100 ns rail steps on both ranges | co-simulated | 79 s |
-| startup | monitor, 10 us VDDA ramp at 2.7 V | co-simulated | 29 s |
-| loop | bias, amplifier, core and reference string, loop broken at the inputs | none | 10 s |
-| iq | monitor from a 2 us VDDA ramp, running and powered down, currents from 80 us after t0 once the start has settled | co-simulated | 135 s |
-| drift | analog path from bias to level shifter, over temperature | none | 123 s |
-| psrr | bias, bandgap and reference string, ac from 0.1 Hz to 10 MHz | none | 6 s |
-| slow_ramp | monitor, VDDA ramps of 30 and 200 us | co-simulated | 125 s |
-| vdda_droop | monitor from a 2 us VDDA ramp, VDDA 3.6 to 2.7 V in 30 us and back, three cases, each 15 us or more after a rail or range change | co-simulated | 119 s |
-| vdda_step | monitor from a 2 us VDDA ramp, VDDA 2.7 to 3.6 V and back in 1 us and in 100 ns | co-simulated | 75 s |
-| vdda_held | monitor, VDDA held at 1.0, 1.5 and 2.0 V, then a dip to 1.2 V | co-simulated | 69 s |
-| vdda_fast_return | monitor from a 2 us VDDA ramp, VDDA dips to 1.5 and 1.2 V for 20 us with 0.1 us returns | co-simulated | 145 s |
-| range_change | monitor from a 2 us VDDA ramp, range_l changed at 1.2 and 0.9 V, trim codes loaded at 1.2 V | co-simulated | 71 s |
-| aon_rise | monitor from an 80 us transient operating point, VDD_AON rising last | transistors | 403 s |
-| aon_return | monitor from an 80 us transient operating point, VDD_AON dropping to 0 V and returning | transistors | 757 s |
-| aon_dip | monitor from an 80 us transient operating point, VDD_AON dipping to 0.5 V | transistors | 833 s |
-| dips_short | monitor from an 80 us transient operating point, range H rail dips of 0.2 and 0.35 us, the second after a whole count | transistors | 936 s |
-| dips_long | monitor from an 80 us transient operating point, range H rail dips of 0.5 and 1 us | transistors | 1070 s |
-| model | bandgap, reference string, ready detector, rail string and comparator alone, the analog path's falling trips, and the model in Icarus | none | 294 s |
-| trim | analog path at 27 C and at the corner, with the trim pins driven high once | none | 107 s |
-| trim_transfer | reference string alone at 32 codes | none | 8 s |
+| function | monitor from a VDDA ramp: release, brown-outs on both ranges, VDDA dip, pd | co-simulated | 72 s |
+| trip | analog path from bias to level shifter, rail swept on both ranges, first pass from a 60 us transient operating point | none | 64 s |
+| step | monitor from a 2 us VDDA ramp, 100 ns rail steps on both ranges | co-simulated | 58 s |
+| startup | monitor, 10 us VDDA ramp at 2.7 V | co-simulated | 34 s |
+| loop | bias, amplifier, core and reference string, loop broken at the inputs | none | 7 s |
+| bias_margin | bias alone, bias-absent node held at 0.3 V, start-up sinks against pull-up | none | 1 s |
+| iq | monitor from a 2 us VDDA ramp, running and powered down, currents from 80 us after t0 once the start has settled | co-simulated | 92 s |
+| drift | analog path from bias to level shifter, over temperature | none | 89 s |
+| psrr | bias, bandgap and reference string, ac from 0.1 Hz to 10 MHz | none | 8 s |
+| slow_ramp | monitor, VDDA ramps of 30 and 200 us | co-simulated | 118 s |
+| vdda_droop | monitor from a 2 us VDDA ramp, VDDA 3.6 to 2.7 V in 30 us and back, three cases, each 15 us or more after a rail or range change | co-simulated | 91 s |
+| vdda_step | monitor from a 2 us VDDA ramp, VDDA 2.7 to 3.6 V and back in 1 us and in 100 ns | co-simulated | 66 s |
+| vdda_held | monitor, VDDA held at 1.0, 1.5 and 2.0 V, then a dip to 1.2 V | co-simulated | 47 s |
+| vdda_fast_return | monitor from a 2 us VDDA ramp, VDDA dips to 1.5 and 1.2 V for 20 us with 0.1 us returns | co-simulated | 121 s |
+| range_change | monitor from a 2 us VDDA ramp, range_l changed at 1.2 and 0.9 V, trim codes loaded at 1.2 V | co-simulated | 70 s |
+| aon_rise | monitor from an 80 us transient operating point, VDD_AON rising last | transistors | 336 s |
+| aon_return | monitor from an 80 us transient operating point, VDD_AON dropping to 0 V and returning | transistors | 644 s |
+| aon_dip | monitor from an 80 us transient operating point, VDD_AON dipping to 0.5 V | transistors | 646 s |
+| dips_short | monitor from an 80 us transient operating point, range H rail dips of 0.2 and 0.35 us, the second after a whole count | transistors | 834 s |
+| dips_long | monitor from an 80 us transient operating point, range H rail dips of 0.5 and 1 us | transistors | 939 s |
+| model | bandgap, reference string, ready detector, rail string and comparator alone, the analog path's falling trips, and the model in Icarus | none | 206 s |
+| trim | analog path at 27 C and at the corner, with the trim pins driven high once | none | 94 s |
+| trim_transfer | reference string alone at 32 codes | none | 9 s |
 | logic | model and timer RTL, and the mapped gates with the kit's cell models, in Icarus | RTL and gates | under 1 s |
-| flow | the timer through OpenROAD-flow-scripts, ihp-sg13g2, from the committed netlist | routed | 77 s |
+| flow | the timer through OpenROAD-flow-scripts, ihp-sg13g2, from the committed netlist | routed | 62 s |
 | bgr_core | extracted core with the amplifier inputs as load, branch balance | none | under 10 s |
 
-The wall times are those of single-thread runs in the clean-clone run of commit 52a3bee on the
-machine named under Results, with eight runs sharing eight cores. The model bench runs its ramp
-run beside its block runs, two ngspice processes at a time. In that run the monitor's spec check
-took 31.9 minutes and its planted faults 8.8 minutes.
+The wall times are those of single-thread runs in the clean-clone run of commit 6f689ba named
+under Results, with eight runs sharing eight cores. The model bench runs its ramp run beside its
+block runs, two ngspice processes at a time. In the crossing configuration a startup run took
+42 to 53 s at ff, 3.6 V, -40 C and the vdda_step run 66 s.
