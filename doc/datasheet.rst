@@ -939,6 +939,13 @@ extracted) every sample released, at 38.2 to 49.5 us, 13.2 to 21.3 us after vref
 1 %; the bias was within 10 % after 13.6 to 20.3 us. The latest release, sample 27, is 0.5 us
 inside the 50 us limit (Not met or not done).
 
+On the same commit the startup bench ran over seeds 1 to 30 at sf_hot, ss_hot and ss_cold
+(`signoff sim signoff/sentry.toml startup --corner sf_hot,ss_hot,ss_cold --samples 30`, VDDA 0
+to 2.7 V in 10 us, schematic with the core extracted). Every sample released, at least 5.0 us
+after vref was within 1 %: at sf_hot at 35.7 to 38.2 us (5.0 to 6.3 us after vref), at ss_hot at
+34.9 to 37.0 us (8.2 to 9.4 us after), and at ss_cold at 41.3 to 49.2 us (12.9 to 17.2 us after),
+where 11 of 30 samples released later than 45 us. At the crossing above 11 of 30 did too.
+
 Start-up and trip over mismatch at sf_hot and ss_hot. `make startup-mc` ran the startup bench
 (VDDA 0 to 2.7 V in 10 us, rail at 1.2 V) with the kit's mismatch models on every device over
 seeds 1 to 30 at sf_hot and at ss_hot, on commit e57f1ff (schematic, core extracted).
@@ -981,6 +988,13 @@ core's configuration gives zero DRC errors and an LVS match. The following are o
   us over the ten samples of CI). There the bgok and settle delays, each one bias leg into 1.2 pF
   towards thresholds near half of VDDA, are longest, and they grow as a sample's bias current
   falls (163 nA against 205 nA nominal in the latest of the ten).
+- The release within 45 us of the ramp's start that the design plan aims at is not met for every
+  mismatch sample: 11 of 30 at ss_cold (up to 49.2 us) and 11 of 30 at the crossing above (up to
+  49.5 us) release later. It stays in signoff/pending. The specification's 50 us holds.
+- Power-down held high from VDDA's first volt is not benched: there the ready detector's
+  vdda_low floats and the inverter that reads it draws current, reported at 7.9 uA at tt against
+  the 50 nA stretch goal in a run that the project has not repeated. It stays in
+  signoff/pending.
 - Under mismatch at ff_cold, 2 of 30 trim runs stopped because one of their operating points
   came only from ngspice's transient fallback (Mismatch). Their trimmed figures are missing.
 - The noise of the reference was not simulated.

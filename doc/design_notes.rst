@@ -994,6 +994,15 @@ moved (datasheet).
        of 3.6 V, so they are longest where the bias current is low at the high supply. The
        latest sample has a bias current of 163 nA, against 205 nA nominal.
      - Not changed: this work leaves the ready detector as it was.
+   * - Over seeds 1 to 30 at 2.7 V (signoff sim on 6f689ba) the reset released at 41.3 to
+       49.2 us at ss_cold, 11 samples later than 45 us, and at ff, 3.6 V, -40 C with wcs
+       passives 11 of 30 did too (up to 49.5 us). sf_hot and ss_hot stayed within 38.2 us, with
+       every sample at least 5.0 us after vref was within 1 %.
+     - The start-up hands over at a lower share of the bias current at ss_cold than before, and
+       the bgok and settle delays, charged by one bias leg each, are longest cold and at low
+       bias current.
+     - Listed in signoff/pending (release_by_45us): the 50 us of the specification holds, the
+       45 us of the design plan does not. Delays that follow the loop's settling are not built.
    * - CI time. The clean-clone run of 6f689ba took 36.8 minutes of wall time and 231 CPU-minutes
        on this work's machine (spec check 25.0 minutes, planted faults 9.7, crossing
        configuration 1.9), over the aim of 30 minutes and 200 CPU-minutes. The run of d94c7bc,

@@ -147,7 +147,10 @@ generator (fails trim_dnl) and one Q1 base left open in the layout script (fails
 Runs outside CI are recorded in the datasheet, failures too. The main ones: the startup bench
 over seeds 1 to 30 at the crossing configuration's corner (`signoff sim
 signoff/sentry_crossing.toml startup --samples 30`, commit 6f689ba) released every sample, at
-38.2 to 49.5 us, 0.5 us inside the limit at the latest. `make mc
+38.2 to 49.5 us, 0.5 us inside the limit at the latest, and at sf_hot, ss_hot and ss_cold over
+the same seeds at 35.7 to 49.2 us, every sample at least 5.0 us after vref was within 1 %. At
+ss_cold and at the crossing 11 of 30 samples each released later than the design plan's 45 us,
+which stays in `signoff/pending`. `make mc
 CORNER=sf_hot` (30 seeds, commit aa59087) gave a trip for every sample, with a range H sigma of
 11.1 mV and no sample outside either 3 % window. `make startup-mc` (seeds 1 to 30 at sf_hot and at ss_hot, commit e57f1ff) ran every sample:
 the reset released 5.0 to 6.2 us after vref was within 1 % at sf_hot and 8.4 to 9.6 us at
@@ -168,7 +171,8 @@ The specification asks for an own script that measures rule LU.b and the wide-me
 rules. It is not written. The sign-off drc runs the kit's KLayout deck, whose tables hold those
 rules, and the project writes no second check of what the sign-off command checks. That part of
 the specification stays open in `signoff/pending`, beside the third range, which is not built
-yet.
+yet, the release within 45 us for every mismatch sample, and power-down held from VDDA's first
+volt, which is neither benched nor mended yet.
 
 ## Set-up
 
