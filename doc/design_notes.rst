@@ -1009,7 +1009,9 @@ moved (datasheet).
        whose aon benches stopped at once and which ended after the monitor's configuration,
        took 36.4 minutes and 222 CPU-minutes. The landing
        before this work (f7da31b) is recorded at 40.4 minutes and 240 CPU-minutes on the
-       machine of that work; it was not rerun here.
+       machine of that work; it was not rerun here. A fresh clone of b3e2e1c, which differs from
+       6f689ba in documents and signoff/pending only, gave the same figures in 37.4 minutes and
+       238 CPU-minutes.
      - This work adds the crossing configuration (ten startup runs of 42 to 53 s, a vdda_step
        run of 66 s) and the charge tolerance of the startup bench (34 s a run at tt).
      - Not reduced by this work.

@@ -85,7 +85,9 @@ and the five planted faults are caught. The whole run took 36.8 minutes of wall 
 231 CPU-minutes (user 13777 s plus system 88 s) on the 8 cores of this work's machine, where the
 monitor's spec check took 25.0 minutes, its planted faults 9.7 and the crossing configuration
 1.9. That is over CI's aim of 30 minutes and 200 CPU-minutes; the design notes compare the
-runs of this machine. The rows run
+runs of this machine. The same command, `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone
+of b3e2e1c (documents and signoff/pending changed since 6f689ba), gave every figure unchanged and
+took 37.4 minutes and 238 CPU-minutes. The rows run
 at five corners: tt, sf_hot (slow NMOS and fast PMOS, 2.7 V, 125 C), ss_hot, ss_cold and ff_cold.
 The crossing configuration runs its rows at ff, 3.6 V, -40 C with wcs resistors, capacitors and
 bipolars, where fast transistors meet slow passives at the cold end and the high supply.
