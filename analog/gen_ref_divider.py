@@ -104,7 +104,19 @@ def main():
             lines.append(nmos(f"xsel{level + 1}_{2 * pair + 1}", nodes[2 * pair + 1], high, target, 1, 0.45))
             outputs.append(target)
         nodes = outputs
-    lines += ["", "cwire_vref vref vss 0.3p", "", ".ends sentry_ref_divider", ""]
+    lines += [
+        "",
+        "* vref held at vss in power-down",
+        "* with pd high from vdda's first volt the code supply never rises, every tree switch is off",
+        "* and vref floated (0.19 v at tt 90 us in). 0.5u/1u: off, it passes at most 63 pa (ff,",
+        "* 125 c, 3.6 v, with the runs' gmin), about 20 uv through the string and the tree.",
+        nmos("xpdvref", "vref", "pd", "vss", 0.5, 1),
+        "",
+        "cwire_vref vref vss 0.3p",
+        "",
+        ".ends sentry_ref_divider",
+        "",
+    ]
     TARGET.write_text("\n".join(lines))
     print(f"wrote {TARGET.name}: unit {unit_um:.3f} um, bottom {bottom_um:.3f} um, middle {middle_um:.3f} um")
 

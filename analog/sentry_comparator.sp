@@ -63,6 +63,22 @@ xhold vdda nobias cap_cmim w=5u l=5u
 xparkpd fourth pd vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 xparkbias fourth nobias vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 
+* the other gain nodes and nobias held at their rails in power-down
+* with the bias off, nobias rose only by xleak's leakage (2.4 v of 3.3 v 99 us after pd from
+* vdda's first volt), first had no path at all, and the diodes only neared their rails as
+* their subthreshold current died away (mirror 0.36 v and third 0.35 v above vss, second 0.37 v
+* below vdda, at tt).
+* nobias is held high, the state it has without bias current. 0.5u/1u: off, each passes at
+* most 63 pa (ff, 125 c, 3.6 v, with the runs' gmin), under 0.1 % of a stage's current. a
+* local pd inverter gives the pmos holds their gate.
+xpdinvp pd_b pd vdda vdda sg13_hv_pmos w=1u l=0.5u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xpdinvn pd_b pd vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xpdnobias nobias pd_b vdda vdda sg13_hv_pmos w=0.5u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xpdfirst first pd vss vss sg13_hv_nmos w=0.5u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xpdmirror mirror pd vss vss sg13_hv_nmos w=0.5u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xpdsecond second pd_b vdda vdda sg13_hv_pmos w=0.5u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xpdthird third pd vss vss sg13_hv_nmos w=0.5u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+
 * inverter
 xinvp inverted fourth vdda vdda sg13_hv_pmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 xinvn inverted fourth vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
