@@ -126,7 +126,7 @@ Electrical characteristics
 --------------------------
 
 Every figure in this table comes from the final sign-off run (`.ci/run` on a fresh clone of
-commit 6f689ba with an empty HOME, `signoff run` on signoff/sentry.toml,
+commit 5af8844 with an empty HOME, `signoff run` on signoff/sentry.toml,
 signoff/sentry_bgr_core.toml and signoff/sentry_crossing.toml, all SIGNOFF PASS) unless its note
 names another run. The model
 bench's block runs are part of that run. Min and max are taken over the five corners tt (3.3 V,
@@ -179,16 +179,16 @@ from block runs at that corner.
      - schematic
      - trim bench; own limit 0.7
    * - Range H falling trip, trimmed, 5 mismatch samples at tt and 5 at ss_hot
-     - 0.000
+     - 0.002
      -
-     - 0.633
+     - 0.570
      - %
      - schematic
      - trim bench, seeds 1 to 5; own limit 1.0, every sample
    * - Range L falling trip, trimmed, the same samples
-     - 0.016
+     - 0.014
      -
-     - 0.555
+     - 0.607
      - %
      - schematic
      - trim bench, seeds 1 to 5; own limit 1.0, every sample
@@ -214,7 +214,7 @@ from block runs at that corner.
      - schematic
      - own limit 0.5
    * - Range H hysteresis
-     - 26.1
+     - 26.2
      - 26.9
      - 27.2
      - mV
@@ -229,7 +229,7 @@ from block runs at that corner.
      - limit 10 to 40
    * - Range H falling trip, sigma from mismatch
      -
-     - 8.8
+     - 8.4
      -
      - mV
      - schematic
@@ -291,7 +291,7 @@ from block runs at that corner.
      - schematic
      - own limit 3
    * - Reset release, VDDA 0 to 3.6 V in 10 us, ff, -40 C, wcs passives, 10 mismatch samples
-     - 40.6
+     - 40.9
      -
      - 49.0
      - us
@@ -396,13 +396,20 @@ from block runs at that corner.
      - uA
      - schematic
      - tt only; limit 40
-   * - Power-down current
+   * - Power-down current, entered from the running monitor
      -
-     - 5.0
+     - 5.1
      -
      - nA
      - schematic
      - tt only; stretch goal 50
+   * - Power-down current, pd held from VDDA's first volt
+     -
+     - 1.5
+     -
+     - nA
+     - schematic
+     - tt only; stretch goal 50 (own row)
    * - vbg at the core's branch balance
      - 1.0383
      - 1.0419
@@ -708,10 +715,21 @@ each event began until the release, which came 65.4 and 65.1 clocks after unread
 ss_cold and 65.4 and 65.6 clocks at ff_cold. Both returns thus ended in a whole count, so the
 timer needs no clear of its own at these corners.
 
-Power-down. pd high opens both strings, stops the bias and holds reset asserted, and draws 5.0 nA
-at tt, taken once the start has settled (iq bench). After pd falls, the bias and the bandgap start again, ready returns after 19.2 to 29.2 us,
-and reset releases one count later with the reference settled. vbg is discharged in power-down,
-so the bandgap restarts from zero after a pd pulse (function bench, 3 us pulse, every corner).
+Power-down. pd high opens both strings, stops the bias and holds reset asserted. Held high from
+VDDA's first volt, as a power controller holds it at power-on (pd on the 10 us VDDA ramp), the
+monitor draws 1.5 nA at tt over 90 to 100 us (1.2 to 3.8 nA over the five corners); entered
+from the running monitor, 5.1 nA at tt 15 to 20 us after pd rises (4.3 to 8.8 nA). Both come from
+the iq bench, which holds the first case, starts the monitor from it and then powers it down
+again; the final sign-off run takes them at tt, and `signoff sim` of the bench on commit d94c776
+at the five corners. In power-down every node that drives a gate is held at a rail by a switch on pd or by
+logic whose inputs are held, except the bandgap amplifier's mirror and cascode-bias nodes, which
+only their own diodes take toward the rails (Not met or not done). After pd falls, the bias and
+the bandgap start again: ready returns after 19.2 to 29.2 us after a 5 us pd from the running
+monitor (model bench block run), and after 21.2 to 32.8 us after pd held from VDDA's first volt
+(a probe of the iq bench at tt, ff_cold, ss_hot and ss_cold on commit d94c776, not kept), where
+the amplifier's mirror nodes start from their rails, and reset releases one count later with
+the reference settled. vbg is discharged in power-down, so the bandgap restarts from zero after
+a pd pulse (function bench, 3 us pulse, every corner).
 
 Range change. range_l may change under a live rail. The range_change bench (every corner,
 timer co-simulated) changes to range L and back to range H with the rail at 1.2 V, and moves the
@@ -923,28 +941,29 @@ and 0.43 % (range L), both sample 19, over untrimmed range H trips from 1.0605 t
 
 In CI the trim bench runs over seeds 1 to 5 at tt and at ss_hot, with own rows that hold every
 sample's trimmed error to 1.0 % (trim_mismatch_h and trim_mismatch_l, final sign-off run). The
-worst samples were 0.114 % (range H) and 0.310 % (range L) at tt, and 0.633 % and 0.555 % at
-ss_hot; the untrimmed range H trips of those samples spread from 1.0755 to 1.1084 V at tt and
-from 1.0808 to 1.1139 V at ss_hot, and the codes from -12 to 2. Sample 2 at ss_hot, the one above
-the 3 % window untrimmed, needed code -12 and kept the largest trimmed error. The samples are not
-those of earlier runs, since the bias start-up now has one device more and the draws follow the
-netlist's order.
+worst samples were 0.136 % (range H) and 0.150 % (range L) at tt, and 0.570 % and 0.607 % at
+ss_hot; the untrimmed range H trips of those samples spread from 1.0757 to 1.1106 V at tt and
+from 1.0811 to 1.1161 V at ss_hot, and the codes from -13 to 2. Sample 2 at ss_hot, the one above
+the 3 % window untrimmed, needed code -13 and kept the largest trimmed error. The samples are not
+those of earlier runs, since the power-down holds added devices and the draws of the devices
+after them moved.
 
 Start-up over mismatch with fast transistors and slow passives at -40 C and 3.6 V (ff, wcs
 resistors, capacitors and bipolars). In CI the crossing configuration runs the startup bench
 (VDDA 0 to 3.6 V in 10 us, rail at 1.2 V) over seeds 1 to 10, and every sample released the reset
 by 49.0 us (row crossing_startup_release, final sign-off run). Over seeds 1 to 30 (`signoff sim
-signoff/sentry_crossing.toml startup --samples 30` on commit 6f689ba, schematic with the core
-extracted) every sample released, at 38.2 to 49.5 us, 13.2 to 21.3 us after vref was within
-1 %; the bias was within 10 % after 13.6 to 20.3 us. The latest release, sample 27, is 0.5 us
-inside the 50 us limit (Not met or not done).
+signoff/sentry_crossing.toml startup --samples 30` on commit d94c776, schematic with the core
+extracted) every sample released, at 37.8 to 49.0 us, 12.8 to 21.4 us after vref was within
+1 %; the bias was within 10 % after 13.6 to 20.3 us. The latest release is 1.0 us inside the
+50 us limit (Not met or not done).
 
-On the same commit the startup bench ran over seeds 1 to 30 at sf_hot, ss_hot and ss_cold
-(`signoff sim signoff/sentry.toml startup --corner sf_hot,ss_hot,ss_cold --samples 30`, VDDA 0
-to 2.7 V in 10 us, schematic with the core extracted). Every sample released, at least 5.0 us
-after vref was within 1 %: at sf_hot at 35.7 to 38.2 us (5.0 to 6.3 us after vref), at ss_hot at
-34.9 to 37.0 us (8.2 to 9.4 us after), and at ss_cold at 41.3 to 49.2 us (12.9 to 17.2 us after),
-where 11 of 30 samples released later than 45 us. At the crossing above 11 of 30 did too.
+On the same commit the startup bench ran over seeds 1 to 30 at ss_cold (`signoff sim
+signoff/sentry.toml startup --corner ss_cold --samples 30`, VDDA 0 to 2.7 V in 10 us, schematic
+with the core extracted): every sample released, at 41.2 to 49.0 us, 13.0 to 17.4 us after vref
+was within 1 %, and 12 of 30 later than 45 us; at the crossing above 11 of 30 did too. On commit
+6f689ba, before the power-down holds moved the draws, the same seeds at sf_hot released at 35.7
+to 38.2 us (5.0 to 6.3 us after vref), at ss_hot at 34.9 to 37.0 us (8.2 to 9.4 us after) and at
+ss_cold at 41.3 to 49.2 us.
 
 Start-up and trip over mismatch at sf_hot and ss_hot. `make startup-mc` ran the startup bench
 (VDDA 0 to 2.7 V in 10 us, rail at 1.2 V) with the kit's mismatch models on every device over
@@ -981,20 +1000,25 @@ core's configuration gives zero DRC errors and an LVS match. The following are o
 - Untrimmed, 1 of 30 mismatch samples at ss_hot falls outside each 3 % window (Mismatch). The
   specification's rows hold the nominal trip at every corner and the sigma at tt, and both are
   met. Trimmed, every sample of that run is within 0.6 %. In the final sign-off run, sample 2 of
-  the trim bench at ss_hot is above the range H window untrimmed (1.1139 V) and within 0.64 %
+  the trim bench at ss_hot is above the range H window untrimmed (1.1161 V) and within 0.61 %
   trimmed.
 - With fast transistors and slow passives at -40 C and 3.6 V, the latest of 30 mismatch samples
-  releases the reset 49.5 us after the start of a 10 us ramp, 0.5 us inside the 50 us limit (49.0
-  us over the ten samples of CI). There the bgok and settle delays, each one bias leg into 1.2 pF
-  towards thresholds near half of VDDA, are longest, and they grow as a sample's bias current
-  falls (163 nA against 205 nA nominal in the latest of the ten).
+  releases the reset 49.0 us after the start of a 10 us ramp, 1.0 us inside the 50 us limit
+  (49.0 us over the ten samples of CI). There the bgok and settle delays, each one bias leg into
+  1.2 pF towards thresholds near half of VDDA, are longest, and they grow as a sample's bias
+  current falls.
 - The release within 45 us of the ramp's start that the design plan aims at is not met for every
-  mismatch sample: 11 of 30 at ss_cold (up to 49.2 us) and 11 of 30 at the crossing above (up to
-  49.5 us) release later. It stays in signoff/pending. The specification's 50 us holds.
-- Power-down held high from VDDA's first volt is not benched: there the ready detector's
-  vdda_low floats and the inverter that reads it draws current, reported at 7.9 uA at tt against
-  the 50 nA stretch goal in a run that the project has not repeated. It stays in
-  signoff/pending.
+  mismatch sample: 12 of 30 at ss_cold (up to 49.0 us) and 11 of 30 at the crossing above (up to
+  49.0 us) release later (commit d94c776). It stays in signoff/pending. The specification's 50 us
+  holds.
+- In power-down the bandgap amplifier's diode nodes (d1, d2, d7, vcas, cbm and the filtered
+  cascode gate) are held only by their own diodes. With pd held from VDDA's first volt they sit
+  within 0.07 V of their rails, but 20 us after pd from a running monitor they are 0.44 to 0.76 V
+  off (mirrors, cbm) and 1.04 to 1.50 V above ground (cascode bias), at tt, ff_cold, ss_hot and
+  ss_cold (probe on commit d94c776, not kept). Holds there slowed the restart after a short pd,
+  or moved the loop and psrr benches' operating points onto ngspice's transient fallback (design
+  notes, section "Power-down held from power-up"). The other gate nodes inside the monitor are
+  held at a rail; the trim pins are inputs, and their pull-downs are off in power-down.
 - Under mismatch at ff_cold, 2 of 30 trim runs stopped because one of their operating points
   came only from ngspice's transient fallback (Mismatch). Their trimmed figures are missing.
 - The noise of the reference was not simulated.

@@ -1015,3 +1015,92 @@ moved (datasheet).
      - This work adds the crossing configuration (ten startup runs of 42 to 53 s, a vdda_step
        run of 66 s) and the charge tolerance of the startup bench (34 s a run at tt).
      - Not reduced by this work.
+
+Power-down held from power-up
+-----------------------------
+
+The figures of this section come from schematic runs with the bandgap core extracted, made with
+`signoff sim` while the work was done, and from a probe of the iq bench with every node saved
+that is not kept in the project. The final figures are those of the sign-off run that the README
+names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With pd high from VDDA's first volt (pd on the 10 us ramp through its 1 kOhm), the
+       monitor drew 7.9 uA at tt and 19.3 uA at ff_cold over 90 to 100 us, against the 50 nA
+       stretch goal; 1.2 to 3.4 uA at the other corners. The reset stayed asserted. The iq
+       bench entered power-down only from a running monitor, where it drew 5.0 nA.
+     - The ready detector's vdda_low is driven only by a bias leg and the VDDA-good string,
+       both off in power-down. From a running monitor it starts at 0 V and stays there; from
+       power-up it floated to 0.93 V (1.01 V at ff_cold), and the inverter that reads it in
+       the bandgap amplifier (xvlowp, xvlown) had both devices on. The probe found other gate
+       nodes off their rails in that case: thr_rdy (0.49 V), the comparator's nobias (2.41 V,
+       leaked up by xleak), first (no path at all), mirror, second and third (diodes whose
+       current had died away), and vref (0.19 V, every tap switch off with the code supply
+       never up).
+     - The iq bench now holds pd from VDDA's first volt for 100 us, then starts the monitor from
+       power-down, and row powerdown_current_from_start reads it. Holds to a rail, gated by pd
+       (or a local inverter of it), on vdda_low, thr_rdy and thr_aon in the ready detector, on
+       nobias and second (to VDDA) and first, mirror and third (to vss) in the comparator, and
+       on vref. 1.2 to 3.8 nA held from VDDA's first volt, 1.5 nA at tt; from a running
+       monitor 4.3 to 8.8 nA, as before.
+   * - Tried: holds on the bandgap amplifier's mirror diodes d1, d2 and d7.
+     - Their long-channel gates keep their charge through a short pd, and the restart leaned on
+       it: after the model bench's 5 us pd at ss_cold ready no longer came within its 30 us
+       window, against 29.2 us without the holds.
+     - Not kept.
+   * - Tried: holds on the amplifier's cascode bias, vcas and cbm, or its filtered gate alone.
+     - They cut the power-down current from a running monitor from 5.1 to 1.6 nA at tt: the
+       cascodes had passed the mirrors' dying current from n1, which xpdo holds at VDDA. But
+       the loop bench's operating point then came only from ngspice's transient fallback at
+       ss_hot with the holds on vcas and cbm, and at ss_hot and sf_hot with the hold on the
+       filtered gate alone, where psrr also missed its working point at ss_hot; a guess for
+       vcas did not help. With all the amplifier's holds in, loop held and psrr missed at
+       ss_hot. The restart after the 5 us pd at ss_cold took 0.15 us longer.
+     - Not kept. The amplifier is unchanged.
+   * - Not held: the amplifier's diode nodes d1, d2, d7, vcas, cbm and the filtered cascode gate.
+     - Held only by their own diodes, they sit within 0.07 V of their rails with pd from VDDA's
+       first volt, but 20 us after pd from a running monitor 0.44 to 0.76 V off (d1, d2, d7,
+       cbm) and 1.04 to 1.50 V above vss (vcas and its filtered gate), at tt, ff_cold, ss_hot
+       and ss_cold. The path they leave open is part of the 4.3 to 8.8 nA from a running
+       monitor.
+     - Open: the design review's request that every gate node sit at a rail in power-down is
+       met everywhere but here.
+   * - The restart from power-down held since VDDA's first volt is slower than from a short pd.
+     - d1, d2 and d7 start from their rails, as at power-up. In the probe, ready came 21.2 to
+       32.8 us after pd fell (ss_cold slowest; sf_hot not run) and the reset 6.5 us later, against
+       19.2 to 29.2 us for ready after the model bench's 5 us pd. The iq bench checks the reset
+       released with vref settled 50 us after pd falls.
+     - Recorded; unchanged by this work.
+   * - The clean-clone CI run of d94c776 stopped aon_rise, aon_return and aon_dip at their first
+       point.
+     - Their transient operating point, the 80 us power-up with the supplies ramped in 10 us,
+       failed with 'timestep too small' in an npn13G2 of the core at tt, as it had with the
+       supplies stepped before. A 50 ns power-up step got all three through it, but aon_dip
+       then stopped the same way at 9.4 us of its transient.
+     - The aon benches set chgtol to 1e-16 C, as the other whole-monitor ramp starts do. All
+       three passed at tt on a copy; aon_return took 791 s, against 438 s with the 50 ns step.
+   * - The same mismatch seeds gave other start-up figures once the holds were added.
+     - The draws are taken device by device, and the new devices shifted those after them, as
+       with the device added to the bias before.
+     - Start-up over seeds 1 to 30 (signoff sim on d94c776): ss_cold 41.2 to 49.0 us, 12 of 30
+       after 45 us (49.2 us and 11 before); ff, 3.6 V, -40 C, wcs 37.8 to 49.0 us, 11 of 30
+       (49.5 us and 11). signoff/pending takes the new figures.
+   * - CI time. The clean-clone run of 5af8844 took 28.3 minutes of wall time and 174
+       CPU-minutes (user 10355 s plus system 62 s; spec check 20.7 minutes, planted faults 6.3,
+       crossing configuration 1.1), inside the aim of 30 minutes and 200 CPU-minutes. The run of
+       d94c776, whose aon benches stopped at once, took 23.6 minutes and 143 CPU-minutes and
+       ended after the monitor's configuration (its faults stage 403 s).
+     - Against the run of 6f689ba on the same machine (36.8 minutes, 231 CPU-minutes) the
+       unchanged benches ran a quarter to a third faster (function 53 s against 72 s, dips_long
+       597 s against 939 s, planted faults 6.3 against 9.7 minutes), while this work added the
+       iq bench's 100 us held in power-down (80 s against 92 s at tt) and slowed the aon benches
+       with their charge tolerance (aon_return 789 s against 644 s; 438 s on a copy without
+       it, with the 50 ns power-up step). The cause of the
+       faster runs is not traced, so the budget is not counted as regained.
+     - Not reduced by this work; the design review's row J3 stays open.

@@ -447,7 +447,7 @@ Review of the release-order and trim-mismatch repairs
 
 One reviewer read the readiness chain after the settle delay, bias_off and the VDDA-good NAND
 were added, and ran each finding on a copy of the project at tt and at the crossings it names.
-Row J1 was answered first.
+Rows J1 and J2 were answered, in that order; the review's other rows are not answered yet.
 
 .. list-table::
    :header-rows: 1
@@ -464,3 +464,8 @@ Row J1 was answered first.
      - high
      - Start-up pull-up of (VDDA - vsg) over rhigh, which the sinks outrun 3.1 times or more.
      - rows bias_start_margin and vdda_step_fast; signoff/sentry_crossing.toml
+   * - J2
+     - pd held from VDDA's first volt: vdda_low floated, drawing 7.9 uA at tt.
+     - medium
+     - pd holds on floating gate nodes; the amplifier's diode nodes stay unheld (design notes).
+     - iq bench, row powerdown_current_from_start

@@ -78,16 +78,16 @@ bench that includes the core simulates its extracted netlist.
 
 ## Results
 
-The figures below come from `make test` run by `.ci/run` on a fresh clone of commit 6f689ba
+The figures below come from `make test` run by `.ci/run` on a fresh clone of commit 5af8844
 with an empty HOME (`signoff run` on signoff/sentry.toml, signoff/sentry_bgr_core.toml and
 signoff/sentry_crossing.toml, in that order). All three configurations end with SIGNOFF PASS,
-and the five planted faults are caught. The whole run took 36.8 minutes of wall time and
-231 CPU-minutes (user 13777 s plus system 88 s) on the 8 cores of this work's machine, where the
-monitor's spec check took 25.0 minutes, its planted faults 9.7 and the crossing configuration
-1.9. That is over CI's aim of 30 minutes and 200 CPU-minutes; the design notes compare the
-runs of this machine. The same command, `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone
-of b3e2e1c (documents and signoff/pending changed since 6f689ba), gave every figure unchanged and
-took 37.4 minutes and 238 CPU-minutes. The rows run
+and the five planted faults are caught. The whole run took 28.3 minutes of wall time and
+174 CPU-minutes (user 10355 s plus system 62 s) on the 8 cores of this work's machine, where the
+monitor's spec check took 20.7 minutes, its planted faults 6.3 and the crossing configuration
+1.1. That is inside CI's aim of 30 minutes and 200 CPU-minutes on this run, but the same benches
+ran about a quarter faster than in the runs of the same machine before, which took 37.4 minutes
+and 238 CPU-minutes for a lighter set. The difference is not traced; the design notes compare
+the runs. The rows run
 at five corners: tt, sf_hot (slow NMOS and fast PMOS, 2.7 V, 125 C), ss_hot, ss_cold and ff_cold.
 The crossing configuration runs its rows at ff, 3.6 V, -40 C with wcs resistors, capacitors and
 bipolars, where fast transistors meet slow passives at the cold end and the high supply.
@@ -104,8 +104,8 @@ table and the runs made outside CI.
 |---|---|---|---|
 | trip_h, range H falling trip | 1.0476 to 1.1124 V | 1.0859 V | sf_hot |
 | trip_l, range L falling trip | 0.7857 to 0.8343 V | 0.8144 V | sf_hot |
-| hyst_h, hyst_l | 10 to 40 mV | 26.1 to 27.2, 21.0 to 21.9 mV | every corner |
-| trip_h_sigma, 30 samples | at most 16.2 mV | 8.8 mV | tt |
+| hyst_h, hyst_l | 10 to 40 mV | 26.2 to 27.2, 21.0 to 21.9 mV | every corner |
+| trip_h_sigma, 30 samples | at most 16.2 mV | 8.4 mV | tt |
 | delay_h, delay_l | at most 2 us | 0.56, 0.50 us | ss_cold |
 | startup_reference, vref within 1 % | at most 40 us | 31.6 us | sf_hot, 2.7 V |
 | startup_release | at most 50 us | 45.2 us | ss_cold, 2.7 V |
@@ -119,10 +119,11 @@ table and the runs made outside CI.
 | psrr_dc, vref rejection of VDDA at DC (stretch) | at least 60 dB | 73.1 dB | ff_cold |
 | psrr_operating_point, vref at that bench's operating point | 0.582 to 0.618 V | 0.5977, 0.6036 V | ff_cold, sf_hot |
 | vdda_current | at most 40 uA | 11.2 uA | tt |
-| powerdown_current (stretch) | at most 50 nA | 5.0 nA | tt |
+| powerdown_current (stretch), entered from the running monitor | at most 50 nA | 5.1 nA | tt |
+| powerdown_current_from_start (stretch), pd held from VDDA's first volt | at most 50 nA | 1.5 nA | tt |
 | trip_h_drift (stretch) | at most 8 mV | 1.3 mV | tt |
 | trim_error_h, trim_error_l, trimmed | at most 0.7 % | 0.18, 0.16 % | ss_cold |
-| trim_mismatch_h, trim_mismatch_l, trimmed, seeds 1 to 5 | at most 1.0 %, every sample | 0.63, 0.55 % | ss_hot sample 2 |
+| trim_mismatch_h, trim_mismatch_l, trimmed, seeds 1 to 5 | at most 1.0 %, every sample | 0.57, 0.61 % | ss_hot sample 2 |
 | trim_dnl | at most 0.5 LSB | 0.029 LSB | ff_cold |
 | trim_pin_current, pin driven high | at most 100 nA | 34.4 nA | ss_hot |
 | vdda_step, vref error, 1 us steps | at most 1 % | 0.91 % | ff_cold |
@@ -148,11 +149,11 @@ generator (fails trim_dnl) and one Q1 base left open in the layout script (fails
 
 Runs outside CI are recorded in the datasheet, failures too. The main ones: the startup bench
 over seeds 1 to 30 at the crossing configuration's corner (`signoff sim
-signoff/sentry_crossing.toml startup --samples 30`, commit 6f689ba) released every sample, at
-38.2 to 49.5 us, 0.5 us inside the limit at the latest, and at sf_hot, ss_hot and ss_cold over
-the same seeds at 35.7 to 49.2 us, every sample at least 5.0 us after vref was within 1 %. At
-ss_cold and at the crossing 11 of 30 samples each released later than the design plan's 45 us,
-which stays in `signoff/pending`. `make mc
+signoff/sentry_crossing.toml startup --samples 30`, commit d94c776) released every sample, at
+37.8 to 49.0 us, and at ss_cold over the same seeds at 41.2 to 49.0 us; 11 and 12 of 30 samples
+released later than the design plan's 45 us, which stays in `signoff/pending`. On commit 6f689ba,
+before the power-down holds moved the draws, sf_hot and ss_hot over those seeds released at 35.7
+to 38.2 us, every sample at least 5.0 us after vref was within 1 %. `make mc
 CORNER=sf_hot` (30 seeds, commit aa59087) gave a trip for every sample, with a range H sigma of
 11.1 mV and no sample outside either 3 % window. `make startup-mc` (seeds 1 to 30 at sf_hot and at ss_hot, commit e57f1ff) ran every sample:
 the reset released 5.0 to 6.2 us after vref was within 1 % at sf_hot and 8.4 to 9.6 us at
@@ -173,8 +174,9 @@ The specification asks for an own script that measures rule LU.b and the wide-me
 rules. It is not written. The sign-off drc runs the kit's KLayout deck, whose tables hold those
 rules, and the project writes no second check of what the sign-off command checks. That part of
 the specification stays open in `signoff/pending`, beside the third range, which is not built
-yet, the release within 45 us for every mismatch sample, and power-down held from VDDA's first
-volt, which is neither benched nor mended yet.
+yet, and the release within 45 us for every mismatch sample. In power-down every gate node is
+held at a rail except the bandgap amplifier's diode nodes, which only their own diodes take there
+(datasheet, Not met or not done).
 
 ## Set-up
 
@@ -259,34 +261,35 @@ these benches set on purpose.
 
 | bench | simulated circuit | timer | wall time at tt |
 |---|---|---|---|
-| function | monitor from a VDDA ramp: release, brown-outs on both ranges, VDDA dip, pd | co-simulated | 72 s |
-| trip | analog path from bias to level shifter, rail swept on both ranges, first pass from a 60 us transient operating point | none | 64 s |
-| step | monitor from a 2 us VDDA ramp, 100 ns rail steps on both ranges | co-simulated | 58 s |
-| startup | monitor, 10 us VDDA ramp at 2.7 V | co-simulated | 34 s |
-| loop | bias, amplifier, core and reference string, loop broken at the inputs | none | 7 s |
-| bias_margin | bias alone, bias-absent node held at 0.3 V, start-up sinks against pull-up | none | 1 s |
-| iq | monitor from a 2 us VDDA ramp, running and powered down, currents from 80 us after t0 once the start has settled | co-simulated | 92 s |
-| drift | analog path from bias to level shifter, over temperature | none | 89 s |
-| psrr | bias, bandgap and reference string, ac from 0.1 Hz to 10 MHz | none | 8 s |
-| slow_ramp | monitor, VDDA ramps of 30 and 200 us | co-simulated | 118 s |
-| vdda_droop | monitor from a 2 us VDDA ramp, VDDA 3.6 to 2.7 V in 30 us and back, three cases, each 15 us or more after a rail or range change | co-simulated | 91 s |
-| vdda_step | monitor from a 2 us VDDA ramp, VDDA 2.7 to 3.6 V and back in 1 us and in 100 ns | co-simulated | 66 s |
-| vdda_held | monitor, VDDA held at 1.0, 1.5 and 2.0 V, then a dip to 1.2 V | co-simulated | 47 s |
-| vdda_fast_return | monitor from a 2 us VDDA ramp, VDDA dips to 1.5 and 1.2 V for 20 us with 0.1 us returns | co-simulated | 121 s |
-| range_change | monitor from a 2 us VDDA ramp, range_l changed at 1.2 and 0.9 V, trim codes loaded at 1.2 V | co-simulated | 70 s |
-| aon_rise | monitor from an 80 us transient operating point, VDD_AON rising last | transistors | 336 s |
-| aon_return | monitor from an 80 us transient operating point, VDD_AON dropping to 0 V and returning | transistors | 644 s |
-| aon_dip | monitor from an 80 us transient operating point, VDD_AON dipping to 0.5 V | transistors | 646 s |
-| dips_short | monitor from an 80 us transient operating point, range H rail dips of 0.2 and 0.35 us, the second after a whole count | transistors | 834 s |
-| dips_long | monitor from an 80 us transient operating point, range H rail dips of 0.5 and 1 us | transistors | 939 s |
-| model | bandgap, reference string, ready detector, rail string and comparator alone, the analog path's falling trips, and the model in Icarus | none | 206 s |
-| trim | analog path at 27 C and at the corner, with the trim pins driven high once | none | 94 s |
-| trim_transfer | reference string alone at 32 codes | none | 9 s |
+| function | monitor from a VDDA ramp: release, brown-outs on both ranges, VDDA dip, pd | co-simulated | 53 s |
+| trip | analog path from bias to level shifter, rail swept on both ranges, first pass from a 60 us transient operating point | none | 49 s |
+| step | monitor from a 2 us VDDA ramp, 100 ns rail steps on both ranges | co-simulated | 40 s |
+| startup | monitor, 10 us VDDA ramp at 2.7 V | co-simulated | 25 s |
+| loop | bias, amplifier, core and reference string, loop broken at the inputs | none | 5 s |
+| bias_margin | bias alone, bias-absent node held at 0.3 V, start-up sinks against pull-up | none | under 1 s |
+| iq | monitor with pd held from VDDA's first volt (10 us ramp) for 100 us, then started from power-down, running and powered down again, currents from 80 us after its release check once the start has settled | co-simulated | 80 s |
+| drift | analog path from bias to level shifter, over temperature | none | 70 s |
+| psrr | bias, bandgap and reference string, ac from 0.1 Hz to 10 MHz | none | 5 s |
+| slow_ramp | monitor, VDDA ramps of 30 and 200 us | co-simulated | 71 s |
+| vdda_droop | monitor from a 2 us VDDA ramp, VDDA 3.6 to 2.7 V in 30 us and back, three cases, each 15 us or more after a rail or range change | co-simulated | 56 s |
+| vdda_step | monitor from a 2 us VDDA ramp, VDDA 2.7 to 3.6 V and back in 1 us and in 100 ns | co-simulated | 38 s |
+| vdda_held | monitor, VDDA held at 1.0, 1.5 and 2.0 V, then a dip to 1.2 V | co-simulated | 33 s |
+| vdda_fast_return | monitor from a 2 us VDDA ramp, VDDA dips to 1.5 and 1.2 V for 20 us with 0.1 us returns | co-simulated | 74 s |
+| range_change | monitor from a 2 us VDDA ramp, range_l changed at 1.2 and 0.9 V, trim codes loaded at 1.2 V | co-simulated | 48 s |
+| aon_rise | monitor from an 80 us transient operating point, VDD_AON rising last | transistors | 404 s |
+| aon_return | monitor from an 80 us transient operating point, VDD_AON dropping to 0 V and returning | transistors | 789 s |
+| aon_dip | monitor from an 80 us transient operating point, VDD_AON dipping to 0.5 V | transistors | 802 s |
+| dips_short | monitor from an 80 us transient operating point, range H rail dips of 0.2 and 0.35 us, the second after a whole count | transistors | 522 s |
+| dips_long | monitor from an 80 us transient operating point, range H rail dips of 0.5 and 1 us | transistors | 597 s |
+| model | bandgap, reference string, ready detector, rail string and comparator alone, the analog path's falling trips, and the model in Icarus | none | 162 s |
+| trim | analog path at 27 C and at the corner, with the trim pins driven high once | none | 62 s |
+| trim_transfer | reference string alone at 32 codes | none | 7 s |
 | logic | model and timer RTL, and the mapped gates with the kit's cell models, in Icarus | RTL and gates | under 1 s |
-| flow | the timer through OpenROAD-flow-scripts, ihp-sg13g2, from the committed netlist | routed | 62 s |
+| flow | the timer through OpenROAD-flow-scripts, ihp-sg13g2, from the committed netlist | routed | 52 s |
 | bgr_core | extracted core with the amplifier inputs as load, branch balance | none | under 10 s |
 
-The wall times are those of single-thread runs in the clean-clone run of commit 6f689ba named
-under Results, with eight runs sharing eight cores. The model bench runs its ramp run beside its
-block runs, two ngspice processes at a time. In the crossing configuration a startup run took
-42 to 53 s at ff, 3.6 V, -40 C and the vdda_step run 66 s.
+The wall times are those of single-thread runs in the clean-clone run of commit 5af8844 named
+under Results, with eight runs sharing eight cores, taken from each run folder's first and last
+file times. The model bench runs its ramp run beside its block runs, two ngspice processes at a
+time. In the crossing configuration a startup run took 25 to 28 s at ff, 3.6 V, -40 C and the
+vdda_step run 40 s.
