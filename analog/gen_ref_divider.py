@@ -108,7 +108,7 @@ def main():
         "",
         "* vref held at vss in power-down",
         "* with pd high from vdda's first volt the code supply never rises, every tree switch is off",
-        "* and vref floated (0.19 v at tt 90 us in). 0.5u/1u: off, it passes at most 63 pa (ff,",
+        "* and vref floated (0.19 v at tt 99 us in). 0.5u/1u: off, it passes at most 63 pa (ff,",
         "* 125 c, 3.6 v, with the runs' gmin), about 20 uv through the string and the tree.",
         nmos("xpdvref", "vref", "pd", "vss", 0.5, 1),
         "",
