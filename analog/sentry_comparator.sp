@@ -1,4 +1,4 @@
-.subckt sentry_comparator vdda vss pd vbp vbn vinp vinm out
+.subckt sentry_comparator vdda vss pd pdb vbp vbn vinp vinm out
 
 * tail, four unit sources
 xtail1 tail vbp vdda vdda sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
@@ -69,14 +69,12 @@ xparkbias fourth nobias vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1
 * their subthreshold current died away (mirror 0.36 v and third 0.35 v above vss, second 0.37 v
 * below vdda, at tt).
 * nobias is held high, the state it has without bias current. 0.5u/1u: off, each passes at
-* most 63 pa (ff, 125 c, 3.6 v, with the runs' gmin), under 0.1 % of a stage's current. a
-* local pd inverter gives the pmos holds their gate.
-xpdinvp pd_b pd vdda vdda sg13_hv_pmos w=1u l=0.5u as=0.4p ad=0.4p ps=2.8u pd=2.8u
-xpdinvn pd_b pd vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-xpdnobias nobias pd_b vdda vdda sg13_hv_pmos w=0.5u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+* most 63 pa (ff, 125 c, 3.6 v, with the runs' gmin), under 0.1 % of a stage's current. the
+* pmos holds take the bias block's pdb, as the strings' switches do.
+xpdnobias nobias pdb vdda vdda sg13_hv_pmos w=0.5u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 xpdfirst first pd vss vss sg13_hv_nmos w=0.5u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 xpdmirror mirror pd vss vss sg13_hv_nmos w=0.5u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-xpdsecond second pd_b vdda vdda sg13_hv_pmos w=0.5u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xpdsecond second pdb vdda vdda sg13_hv_pmos w=0.5u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 xpdthird third pd vss vss sg13_hv_nmos w=0.5u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 
 * inverter

@@ -8,7 +8,7 @@ xrefdiv vdda vss vbg pd pdb vbn trim4 trim3 trim2 trim1 trim0 vref vrdy sentry_r
 
 * rail sense
 xraildiv vdda vss vrail pdb range_l rail_ok vsense sentry_rail_divider
-xcomparator vdda vss pd vbp vbn vsense vref rail_ok sentry_comparator
+xcomparator vdda vss pd pdb vbp vbn vsense vref rail_ok sentry_comparator
 
 * ready qualifier
 xready vdda vss vaon pd vbp vbn vrdy bgok ready rst_n vdda_low sentry_ready

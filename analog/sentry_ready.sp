@@ -32,9 +32,10 @@ xhyst_switch hyst vdda_low vss vss sg13_hv_nmos w=0.5u l=1u as=0.2p ad=0.2p ps=1
 * power-down holds, one a threshold output
 * in power-down the legs and the vdda string are off, so nothing else drives these nodes (thr_aon
 * only while vdd_aon is up), and with pd high from vdda's first volt vdda_low floated to about
-* 1 v and the bandgap amplifier's inverter on it drew 7.9 ua at tt. held low, each reads as in the running monitor (threshold
-* met), while ready stays low through pd itself. 0.5u/1u: off, each passes at most 63 pa (ff,
-* 125 c, 3.6 v, with the runs' gmin), under 0.1 % of the leg's i_u / 2.
+* 1 v and the bandgap amplifier's inverter on it drew 7.9 ua at tt. held low, each reads as in
+* the running monitor (threshold met), while ready stays low through pd itself. 0.5u/1u: off,
+* each passes at most 63 pa (ff, 125 c, 3.6 v, with the runs' gmin), under 0.1 % of the leg's
+* i_u / 2.
 xpd_vdda vdda_low pd vss vss sg13_hv_nmos w=0.5u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 xpd_rdy thr_rdy pd vss vss sg13_hv_nmos w=0.5u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 xpd_aon thr_aon pd vss vss sg13_hv_nmos w=0.5u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u

@@ -36,7 +36,7 @@ xbias vdda 0 pd pdb vbp vbn bias_off sentry_bias
 xbandgap vdda 0 pd vbp vbn bias_off 0 vbg bgok sentry_bandgap
 xreference vdda 0 vbg pd pdb vbn 0 0 0 0 0 vref vrdy sentry_ref_divider
 xrail vdda 0 vrail pdb range_l rail_ok vsense sentry_rail_divider
-xcomparator vdda 0 pd vbp vbn vsense vref rail_ok sentry_comparator
+xcomparator vdda 0 pd pdb vbp vbn vsense vref rail_ok sentry_comparator
 xshifter vdda vaon 0 rail_ok brown sentry_level_shifter
 
 .tran 100n {tstop}

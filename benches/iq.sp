@@ -61,12 +61,12 @@ if started lt 1
   echo "error: the monitor was not released with vref settled by t_pd + t0"
 end
 
-* the running currents count only once the start has settled: vbg steady, and the code supply and
-* bgok's delay node at their final levels, within 10 mV of VDDA and moving by less than 2 mV
-* over the 5 us before the running window, where a 2 pF node then draws under 2 nA. from an
-* operating point found by gmin stepping the code supply began at 2.86 V of 3.30 V and the
-* running current read 0.2 uA high (the design review's row H7). at the release check itself the code supply
-* was still 59 mV low at tt, and 30 us later 45 mV low at ss_cold.
+* the running currents count only once the start has settled: vbg steady, and the code supply
+* and bgok's delay node at their final levels, within 10 mV of VDDA and moving by less than
+* 2 mV over the 5 us before the running window, where a 2 pF node then draws under 2 nA. from
+* an operating point found by gmin stepping the code supply began at 2.86 V of 3.30 V and the
+* running current read 0.2 uA high (the design review's row H7). at the release check itself
+* the code supply was still 59 mV low at tt, and 30 us later 45 mV low at ss_cold.
 let t_run = t_on + 80u
 let t_before = t_run - 5u
 let t_half = t_run - 2.5u

@@ -55,7 +55,7 @@ xcore vbg vx vy 0 sentry_bgr_core
 cwire_vbg vbg 0 0.5p
 xreference vdda 0 vbg pd pdb vbn 0 0 0 0 0 vref vrdy sentry_ref_divider
 xrail vdda 0 vrail pdb range_l rail_ok vsense sentry_rail_divider
-xcomparator vdda 0 pd vbp vbn vsense vref rail_ok sentry_comparator
+xcomparator vdda 0 pd pdb vbp vbn vsense vref rail_ok sentry_comparator
 xshifter vdda vaon 0 rail_ok brown sentry_level_shifter
 
 * start of the running path

@@ -1045,7 +1045,7 @@ names.
        never up).
      - The iq bench now holds pd from VDDA's first volt for 100 us, then starts the monitor from
        power-down, and row powerdown_current_from_start reads it. Holds to a rail, gated by pd
-       (or a local inverter of it), on vdda_low, thr_rdy and thr_aon in the ready detector, on
+       (or the bias block's pdb), on vdda_low, thr_rdy and thr_aon in the ready detector, on
        nobias and second (to VDDA) and first, mirror and third (to vss) in the comparator, and
        on vref. 1.2 to 3.8 nA held from VDDA's first volt, 1.5 nA at tt; from a running
        monitor 4.3 to 8.8 nA, as before.

@@ -22,7 +22,7 @@ cplus vinp 0 0.1p
 cminus vinm 0 0.3p
 
 xbias vdda 0 pd pdb vbp vbn bias_off sentry_bias
-xcomparator vdda 0 pd vbp vbn vinp vinm rail_ok sentry_comparator
+xcomparator vdda 0 pd pdb vbp vbn vinp vinm rail_ok sentry_comparator
 xshifter vdda vaon 0 rail_ok brown sentry_level_shifter
 
 .tran 10n {stop} 0 50n
