@@ -17,13 +17,6 @@ Vaon aon_src 0 pwl(0 0 0.1u 0 0.6u {vdd_aon} {t_event} {vdd_aon} {t_off} {v_off}
 Vrail rail_src 0 1.2
 .csparam t_event={t_event} t_off={t_off} t_back={t_back} t_end={t_end}
 
-* charge tolerance as in the ramp starts of the other whole-monitor benches. with the default,
-* the power-up below stopped with 'timestep too small' in an npn13G2 of the core at tt once the
-* power-down holds were added, and a shorter power-up step got aon_dip through it only to stop
-* the same way at 9.4 us. these runs take about twice as long with it (aon_return 790 s at tt,
-* against 440 s with the shorter step).
-.option chgtol=1e-16
-
 .control
 * the start is a power-up: ngspice's transient operating point, set here, runs 80 us from
 * 0 V on every node with the supplies ramped to their levels in the first 10 us, and the
