@@ -126,7 +126,7 @@ Electrical characteristics
 --------------------------
 
 Every figure in this table comes from the final sign-off run (`.ci/run` on a fresh clone of
-commit 5af8844 with an empty HOME, `signoff run` on signoff/sentry.toml,
+commit dd69571 with an empty HOME, `signoff run` on signoff/sentry.toml,
 signoff/sentry_bgr_core.toml and signoff/sentry_crossing.toml, all SIGNOFF PASS) unless its note
 names another run. The model
 bench's block runs are part of that run. Min and max are taken over the five corners tt (3.3 V,
@@ -181,12 +181,12 @@ from block runs at that corner.
    * - Range H falling trip, trimmed, 5 mismatch samples at tt and 5 at ss_hot
      - 0.002
      -
-     - 0.570
+     - 0.571
      - %
      - schematic
      - trim bench, seeds 1 to 5; own limit 1.0, every sample
    * - Range L falling trip, trimmed, the same samples
-     - 0.014
+     - 0.013
      -
      - 0.607
      - %
@@ -291,9 +291,9 @@ from block runs at that corner.
      - schematic
      - own limit 3
    * - Reset release, VDDA 0 to 3.6 V in 10 us, ff, -40 C, wcs passives, 10 mismatch samples
-     - 40.9
+     - 40.5
      -
-     - 49.0
+     - 49.2
      - us
      - schematic
      - own limit 50, every sample; crossing configuration
@@ -717,10 +717,10 @@ timer needs no clear of its own at these corners.
 
 Power-down. pd high opens both strings, stops the bias and holds reset asserted. Held high from
 VDDA's first volt, as a power controller holds it at power-on (pd on the 10 us VDDA ramp), the
-monitor draws 1.5 nA at tt over 90 to 100 us (1.2 to 3.8 nA over the five corners); entered
-from the running monitor, 5.1 nA at tt 15 to 20 us after pd rises (4.3 to 8.8 nA). Both come from
+monitor draws 1.5 nA at tt over 90 to 100 us (1.2 to 3.7 nA over the five corners); entered
+from the running monitor, 5.1 nA at tt 15 to 20 us after pd rises (4.3 to 8.7 nA). Both come from
 the iq bench, which holds the first case, starts the monitor from it and then powers it down
-again; the final sign-off run takes them at tt, and `signoff sim` of the bench on commit d94c776
+again; the final sign-off run takes them at tt, and `signoff sim` of the bench on commit f4a3a76
 at the five corners. In power-down every node that drives a gate is held at a rail by a switch on pd or by
 logic whose inputs are held, except the bandgap amplifier's mirror and cascode-bias nodes, which
 only their own diodes take toward the rails (Not met or not done). After pd falls, the bias and
@@ -941,7 +941,7 @@ and 0.43 % (range L), both sample 19, over untrimmed range H trips from 1.0605 t
 
 In CI the trim bench runs over seeds 1 to 5 at tt and at ss_hot, with own rows that hold every
 sample's trimmed error to 1.0 % (trim_mismatch_h and trim_mismatch_l, final sign-off run). The
-worst samples were 0.136 % (range H) and 0.150 % (range L) at tt, and 0.570 % and 0.607 % at
+worst samples were 0.135 % (range H) and 0.150 % (range L) at tt, and 0.571 % and 0.607 % at
 ss_hot; the untrimmed range H trips of those samples spread from 1.0757 to 1.1106 V at tt and
 from 1.0811 to 1.1161 V at ss_hot, and the codes from -13 to 2. Sample 2 at ss_hot, the one above
 the 3 % window untrimmed, needed code -13 and kept the largest trimmed error. The samples are not
@@ -951,16 +951,16 @@ after them moved.
 Start-up over mismatch with fast transistors and slow passives at -40 C and 3.6 V (ff, wcs
 resistors, capacitors and bipolars). In CI the crossing configuration runs the startup bench
 (VDDA 0 to 3.6 V in 10 us, rail at 1.2 V) over seeds 1 to 10, and every sample released the reset
-by 49.0 us (row crossing_startup_release, final sign-off run). Over seeds 1 to 30 (`signoff sim
-signoff/sentry_crossing.toml startup --samples 30` on commit d94c776, schematic with the core
-extracted) every sample released, at 37.8 to 49.0 us, 12.8 to 21.4 us after vref was within
-1 %; the bias was within 10 % after 13.6 to 20.3 us. The latest release is 1.0 us inside the
+by 49.2 us (row crossing_startup_release, final sign-off run). Over seeds 1 to 30 (`signoff sim
+signoff/sentry_crossing.toml startup --samples 30` on commit dd69571, schematic with the core
+extracted) every sample released, at 38.0 to 49.2 us, 13.0 to 21.2 us after vref was within
+1 %; the bias was within 10 % after 13.6 to 20.3 us. The latest release is 0.8 us inside the
 50 us limit (Not met or not done).
 
 On the same commit the startup bench ran over seeds 1 to 30 at ss_cold (`signoff sim
 signoff/sentry.toml startup --corner ss_cold --samples 30`, VDDA 0 to 2.7 V in 10 us, schematic
-with the core extracted): every sample released, at 41.2 to 49.0 us, 13.0 to 17.4 us after vref
-was within 1 %, and 12 of 30 later than 45 us; at the crossing above 11 of 30 did too. On commit
+with the core extracted): every sample released, at 41.7 to 49.1 us, 12.8 to 17.1 us after vref
+was within 1 %, and 11 of 30 later than 45 us; at the crossing above 11 of 30 did too. On commit
 6f689ba, before the power-down holds moved the draws, the same seeds at sf_hot released at 35.7
 to 38.2 us (5.0 to 6.3 us after vref), at ss_hot at 34.9 to 37.0 us (8.2 to 9.4 us after) and at
 ss_cold at 41.3 to 49.2 us.
@@ -1003,13 +1003,13 @@ core's configuration gives zero DRC errors and an LVS match. The following are o
   the trim bench at ss_hot is above the range H window untrimmed (1.1161 V) and within 0.61 %
   trimmed.
 - With fast transistors and slow passives at -40 C and 3.6 V, the latest of 30 mismatch samples
-  releases the reset 49.0 us after the start of a 10 us ramp, 1.0 us inside the 50 us limit
-  (49.0 us over the ten samples of CI). There the bgok and settle delays, each one bias leg into
+  releases the reset 49.2 us after the start of a 10 us ramp, 0.8 us inside the 50 us limit
+  (49.2 us over the ten samples of CI). There the bgok and settle delays, each one bias leg into
   1.2 pF towards thresholds near half of VDDA, are longest, and they grow as a sample's bias
   current falls.
 - The release within 45 us of the ramp's start that the design plan aims at is not met for every
-  mismatch sample: 12 of 30 at ss_cold (up to 49.0 us) and 11 of 30 at the crossing above (up to
-  49.0 us) release later (commit d94c776). It stays in signoff/pending. The specification's 50 us
+  mismatch sample: 11 of 30 at ss_cold (up to 49.1 us) and 11 of 30 at the crossing above (up to
+  49.2 us) release later (commit dd69571). It stays in signoff/pending. The specification's 50 us
   holds.
 - In power-down the bandgap amplifier's diode nodes (d1, d2, d7, vcas, cbm and the filtered
   cascode gate) are held only by their own diodes. With pd held from VDDA's first volt they sit

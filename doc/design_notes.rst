@@ -1083,24 +1083,36 @@ names.
        failed with 'timestep too small' in an npn13G2 of the core at tt, as it had with the
        supplies stepped before. A 50 ns power-up step got all three through it, but aon_dip
        then stopped the same way at 9.4 us of its transient.
-     - The aon benches set chgtol to 1e-16 C, as the other whole-monitor ramp starts do. All
-       three passed at tt on a copy; aon_return took 791 s, against 438 s with the 50 ns step.
+     - chgtol of 1e-16 C, as the other whole-monitor ramp starts set it. All three passed at
+       tt on a copy; aon_return took 791 s, against 438 s with the 50 ns step.
+   * - Once the comparator's holds took the bias block's pdb in place of a local pd inverter
+       (f4a3a76, two devices fewer), the clean-clone CI run stopped dips_short and dips_long at
+       the same start, and the aon benches passed.
+     - The same numerics: which of the five benches that power up inside ngspice's transient
+       operating point got through moved with each small change of the circuit.
+     - The charge tolerance is set once in monitor_settled.sp, which all five include. At tt
+       dips_short took 859 s and dips_long 1015 s, against 522 and 597 s without it, the cost
+       that kept it out of the sign-off options before (entry above).
    * - The same mismatch seeds gave other start-up figures once the holds were added.
      - The draws are taken device by device, and the new devices shifted those after them, as
        with the device added to the bias before.
      - Start-up over seeds 1 to 30 (signoff sim on d94c776): ss_cold 41.2 to 49.0 us, 12 of 30
        after 45 us (49.2 us and 11 before); ff, 3.6 V, -40 C, wcs 37.8 to 49.0 us, 11 of 30
-       (49.5 us and 11). signoff/pending takes the new figures.
-   * - CI time. The clean-clone run of 5af8844 took 28.3 minutes of wall time and 174
-       CPU-minutes (user 10355 s plus system 62 s; spec check 20.7 minutes, planted faults 6.3,
-       crossing configuration 1.1), inside the aim of 30 minutes and 200 CPU-minutes. The run of
-       d94c776, whose aon benches stopped at once, took 23.6 minutes and 143 CPU-minutes and
-       ended after the monitor's configuration (its faults stage 403 s).
+       (49.5 us and 11). On dd69571, with the comparator's two devices fewer: ss_cold 41.7 to
+       49.1 us, 11 of 30; the crossing 38.0 to 49.2 us, 11 of 30, every sample at least 12.8 us
+       after vref was within 1 %. signoff/pending takes these figures.
+   * - CI time. The clean-clone run of dd69571 took 29.1 minutes of wall time and 171
+       CPU-minutes (user 10180 s plus system 53 s; spec check 22.0 minutes, planted faults 5.9,
+       crossing configuration 1.1), inside the aim of 30 minutes and 200 CPU-minutes by 0.9
+       minutes of wall time. Earlier runs of this work: 5af8844 (before the charge tolerance
+       reached the rail-dip benches) 28.3 minutes and 174 CPU-minutes; d94c776, whose aon
+       benches stopped at once, 23.6 minutes and 143 CPU-minutes for the monitor's configuration
+       alone; f4a3a76, stopped by hand in its faults stage after its rail-dip benches failed.
      - Against the run of 6f689ba on the same machine (36.8 minutes, 231 CPU-minutes) the
-       unchanged benches ran a quarter to a third faster (function 53 s against 72 s, dips_long
-       597 s against 939 s, planted faults 6.3 against 9.7 minutes), while this work added the
-       iq bench's 100 us held in power-down (80 s against 92 s at tt) and slowed the aon benches
-       with their charge tolerance (aon_return 789 s against 644 s; 438 s on a copy without
-       it, with the 50 ns power-up step). The cause of the
+       benches that this work left unchanged ran a quarter to a third faster (function 50 s
+       against 72 s, planted faults 5.9 against 9.7 minutes), while this work added the iq
+       bench's 100 us held in power-down (73 s against 92 s at tt) and the charge tolerance of
+       the five transistor-timer benches (aon_return 682 s against 644 s, dips_long 1009 s
+       against 939 s; without it dips_long took 597 s in the run of 5af8844). The cause of the
        faster runs is not traced, so the budget is not counted as regained.
      - Not reduced by this work; the design review's row J3 stays open.

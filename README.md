@@ -78,16 +78,17 @@ bench that includes the core simulates its extracted netlist.
 
 ## Results
 
-The figures below come from `make test` run by `.ci/run` on a fresh clone of commit 5af8844
+The figures below come from `make test` run by `.ci/run` on a fresh clone of commit dd69571
 with an empty HOME (`signoff run` on signoff/sentry.toml, signoff/sentry_bgr_core.toml and
 signoff/sentry_crossing.toml, in that order). All three configurations end with SIGNOFF PASS,
-and the five planted faults are caught. The whole run took 28.3 minutes of wall time and
-174 CPU-minutes (user 10355 s plus system 62 s) on the 8 cores of this work's machine, where the
-monitor's spec check took 20.7 minutes, its planted faults 6.3 and the crossing configuration
-1.1. That is inside CI's aim of 30 minutes and 200 CPU-minutes on this run, but the same benches
-ran about a quarter faster than in the runs of the same machine before, which took 37.4 minutes
-and 238 CPU-minutes for a lighter set. The difference is not traced; the design notes compare
-the runs. The rows run
+and the five planted faults are caught. The whole run took 29.1 minutes of wall time and
+171 CPU-minutes (user 10180 s plus system 53 s) on the 8 cores of this work's machine, where the
+monitor's spec check took 22.0 minutes, its planted faults 5.9 and the crossing configuration
+1.1. That is inside CI's aim of 30 minutes and 200 CPU-minutes on this run, but with 0.9 minutes
+of wall time to spare, and the benches that this work left unchanged ran a quarter to a third
+faster than in the runs of the same machine before, which took 37.4 minutes and 238
+CPU-minutes for a lighter set. The difference is not traced; the design notes compare the
+runs. The rows run
 at five corners: tt, sf_hot (slow NMOS and fast PMOS, 2.7 V, 125 C), ss_hot, ss_cold and ff_cold.
 The crossing configuration runs its rows at ff, 3.6 V, -40 C with wcs resistors, capacitors and
 bipolars, where fast transistors meet slow passives at the cold end and the high supply.
@@ -113,7 +114,7 @@ table and the runs made outside CI.
 | startup_settled_release, the same | at least 3 us | 5.6 us | sf_hot, 2.7 V |
 | startup_bias, bias within 10 % | at most 20 us | 18.1 us | ss_cold, 2.7 V |
 | bias_start_margin, start-up sinks over pull-up | at least 3 | 3.21 | ff_cold |
-| crossing_startup_release, VDDA to 3.6 V in 10 us, 10 mismatch samples | at most 50 us, every sample | 49.0 us | crossing, sample 4 |
+| crossing_startup_release, VDDA to 3.6 V in 10 us, 10 mismatch samples | at most 50 us, every sample | 49.2 us | crossing, sample 4 |
 | crossing_bias_start_margin | at least 3 | 3.93 | crossing |
 | bandgap_phase_margin | at least 50 deg | 59.4 deg | ff_cold |
 | psrr_dc, vref rejection of VDDA at DC (stretch) | at least 60 dB | 73.1 dB | ff_cold |
@@ -149,8 +150,8 @@ generator (fails trim_dnl) and one Q1 base left open in the layout script (fails
 
 Runs outside CI are recorded in the datasheet, failures too. The main ones: the startup bench
 over seeds 1 to 30 at the crossing configuration's corner (`signoff sim
-signoff/sentry_crossing.toml startup --samples 30`, commit d94c776) released every sample, at
-37.8 to 49.0 us, and at ss_cold over the same seeds at 41.2 to 49.0 us; 11 and 12 of 30 samples
+signoff/sentry_crossing.toml startup --samples 30`, commit dd69571) released every sample, at
+38.0 to 49.2 us, and at ss_cold over the same seeds at 41.7 to 49.1 us; 11 of 30 samples each
 released later than the design plan's 45 us, which stays in `signoff/pending`. On commit 6f689ba,
 before the power-down holds moved the draws, sf_hot and ss_hot over those seeds released at 35.7
 to 38.2 us, every sample at least 5.0 us after vref was within 1 %. `make mc
@@ -261,35 +262,35 @@ these benches set on purpose.
 
 | bench | simulated circuit | timer | wall time at tt |
 |---|---|---|---|
-| function | monitor from a VDDA ramp: release, brown-outs on both ranges, VDDA dip, pd | co-simulated | 53 s |
-| trip | analog path from bias to level shifter, rail swept on both ranges, first pass from a 60 us transient operating point | none | 49 s |
-| step | monitor from a 2 us VDDA ramp, 100 ns rail steps on both ranges | co-simulated | 40 s |
+| function | monitor from a VDDA ramp: release, brown-outs on both ranges, VDDA dip, pd | co-simulated | 50 s |
+| trip | analog path from bias to level shifter, rail swept on both ranges, first pass from a 60 us transient operating point | none | 46 s |
+| step | monitor from a 2 us VDDA ramp, 100 ns rail steps on both ranges | co-simulated | 39 s |
 | startup | monitor, 10 us VDDA ramp at 2.7 V | co-simulated | 25 s |
-| loop | bias, amplifier, core and reference string, loop broken at the inputs | none | 5 s |
+| loop | bias, amplifier, core and reference string, loop broken at the inputs | none | 4 s |
 | bias_margin | bias alone, bias-absent node held at 0.3 V, start-up sinks against pull-up | none | under 1 s |
-| iq | monitor with pd held from VDDA's first volt (10 us ramp) for 100 us, then started from power-down, running and powered down again, currents from 80 us after its release check once the start has settled | co-simulated | 80 s |
-| drift | analog path from bias to level shifter, over temperature | none | 70 s |
-| psrr | bias, bandgap and reference string, ac from 0.1 Hz to 10 MHz | none | 5 s |
-| slow_ramp | monitor, VDDA ramps of 30 and 200 us | co-simulated | 71 s |
-| vdda_droop | monitor from a 2 us VDDA ramp, VDDA 3.6 to 2.7 V in 30 us and back, three cases, each 15 us or more after a rail or range change | co-simulated | 56 s |
-| vdda_step | monitor from a 2 us VDDA ramp, VDDA 2.7 to 3.6 V and back in 1 us and in 100 ns | co-simulated | 38 s |
-| vdda_held | monitor, VDDA held at 1.0, 1.5 and 2.0 V, then a dip to 1.2 V | co-simulated | 33 s |
-| vdda_fast_return | monitor from a 2 us VDDA ramp, VDDA dips to 1.5 and 1.2 V for 20 us with 0.1 us returns | co-simulated | 74 s |
-| range_change | monitor from a 2 us VDDA ramp, range_l changed at 1.2 and 0.9 V, trim codes loaded at 1.2 V | co-simulated | 48 s |
-| aon_rise | monitor from an 80 us transient operating point, VDD_AON rising last | transistors | 404 s |
-| aon_return | monitor from an 80 us transient operating point, VDD_AON dropping to 0 V and returning | transistors | 789 s |
-| aon_dip | monitor from an 80 us transient operating point, VDD_AON dipping to 0.5 V | transistors | 802 s |
-| dips_short | monitor from an 80 us transient operating point, range H rail dips of 0.2 and 0.35 us, the second after a whole count | transistors | 522 s |
-| dips_long | monitor from an 80 us transient operating point, range H rail dips of 0.5 and 1 us | transistors | 597 s |
-| model | bandgap, reference string, ready detector, rail string and comparator alone, the analog path's falling trips, and the model in Icarus | none | 162 s |
-| trim | analog path at 27 C and at the corner, with the trim pins driven high once | none | 62 s |
-| trim_transfer | reference string alone at 32 codes | none | 7 s |
+| iq | monitor with pd held from VDDA's first volt (10 us ramp) for 100 us, then started from power-down, running and powered down again, currents from 80 us after its release check once the start has settled | co-simulated | 73 s |
+| drift | analog path from bias to level shifter, over temperature | none | 52 s |
+| psrr | bias, bandgap and reference string, ac from 0.1 Hz to 10 MHz | none | 4 s |
+| slow_ramp | monitor, VDDA ramps of 30 and 200 us | co-simulated | 72 s |
+| vdda_droop | monitor from a 2 us VDDA ramp, VDDA 3.6 to 2.7 V in 30 us and back, three cases, each 15 us or more after a rail or range change | co-simulated | 52 s |
+| vdda_step | monitor from a 2 us VDDA ramp, VDDA 2.7 to 3.6 V and back in 1 us and in 100 ns | co-simulated | 34 s |
+| vdda_held | monitor, VDDA held at 1.0, 1.5 and 2.0 V, then a dip to 1.2 V | co-simulated | 31 s |
+| vdda_fast_return | monitor from a 2 us VDDA ramp, VDDA dips to 1.5 and 1.2 V for 20 us with 0.1 us returns | co-simulated | 70 s |
+| range_change | monitor from a 2 us VDDA ramp, range_l changed at 1.2 and 0.9 V, trim codes loaded at 1.2 V | co-simulated | 44 s |
+| aon_rise | monitor from an 80 us transient operating point, VDD_AON rising last | transistors | 362 s |
+| aon_return | monitor from an 80 us transient operating point, VDD_AON dropping to 0 V and returning | transistors | 682 s |
+| aon_dip | monitor from an 80 us transient operating point, VDD_AON dipping to 0.5 V | transistors | 700 s |
+| dips_short | monitor from an 80 us transient operating point, range H rail dips of 0.2 and 0.35 us, the second after a whole count | transistors | 839 s |
+| dips_long | monitor from an 80 us transient operating point, range H rail dips of 0.5 and 1 us | transistors | 1009 s |
+| model | bandgap, reference string, ready detector, rail string and comparator alone, the analog path's falling trips, and the model in Icarus | none | 142 s |
+| trim | analog path at 27 C and at the corner, with the trim pins driven high once | none | 53 s |
+| trim_transfer | reference string alone at 32 codes | none | 6 s |
 | logic | model and timer RTL, and the mapped gates with the kit's cell models, in Icarus | RTL and gates | under 1 s |
-| flow | the timer through OpenROAD-flow-scripts, ihp-sg13g2, from the committed netlist | routed | 52 s |
+| flow | the timer through OpenROAD-flow-scripts, ihp-sg13g2, from the committed netlist | routed | 48 s |
 | bgr_core | extracted core with the amplifier inputs as load, branch balance | none | under 10 s |
 
-The wall times are those of single-thread runs in the clean-clone run of commit 5af8844 named
+The wall times are those of single-thread runs in the clean-clone run of commit dd69571 named
 under Results, with eight runs sharing eight cores, taken from each run folder's first and last
 file times. The model bench runs its ramp run beside its block runs, two ngspice processes at a
-time. In the crossing configuration a startup run took 25 to 28 s at ff, 3.6 V, -40 C and the
-vdda_step run 40 s.
+time. In the crossing configuration a startup run took 24 to 27 s at ff, 3.6 V, -40 C and the
+vdda_step run 37 s.
