@@ -197,9 +197,9 @@ signoff/ holds only the configurations that CI runs. The configurations of the r
 CI (corner crossings, dip-width sweep, safe-operating record) are in studies/, each run by its
 make target below.
 
-A first run needs nothing built before. On a fresh clone of commit 411aada with an empty HOME,
+A first run needs nothing built before. On a fresh clone of commit 8266733 with an empty HOME,
 `make sim` synthesised the timer and built its Icarus image, drew and extracted the bandgap core
-and ran the function bench at tt in 55 s of wall time on this work's machine, and printed the
+and ran the function bench at tt in 51 s of wall time on this work's machine, and printed the
 figures of the sequence with the rows function and function_typical met. On commit 152087a, `make trip` then drew and
 extracted the core again and ran the trip bench at tt in 60 s; it was not timed again.
 
